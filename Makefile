@@ -1,0 +1,36 @@
+# tavwake-slicer build and test targets
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG   := signoff/slicer.toml
+CORNER   ?= typical
+
+CELLS    := bias envelope_detector preamp trim_dac sampler latch level_shifter
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES  := receive step kickback offset noise powerdown active startup
+
+.PHONY: all netlists logic test ci clean $(BENCHES:%=bench-%)
+
+all: netlists logic
+
+# Leaf netlists from xschem
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# One bench at one corner while designing
+$(BENCHES:%=bench-%): bench-%: all
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+test: all
+	bash tests/run
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build
