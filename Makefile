@@ -26,6 +26,8 @@ build/netlist/%.spice: xschem/%.sch
 $(BENCHES:%=bench-%): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
+include rtl/logic.mk
+
 test: all
 	bash tests/run
 

@@ -1,0 +1,141 @@
+* offset: comparator and bias under mismatch, trim search and trip point found by bisection
+
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/crossings.spice
+
+* Each trial is a short transient from the operating point with the input and the trim
+* code held, and the decision is read after the second rising edge. The search and the
+* bisection alter parameters between trials, which keeps this sample's mismatch.
+.param vcm = 0.28
+.param vdiff = 0
+.param b0 = 0
+.param b1 = 0
+.param b2 = 0
+.param b3 = 0
+.param b4 = 0
+.param b5 = 1
+.param srch = 1
+.csparam vdda = {vdd}
+
+* sources, 100 kOhm each side
+vsp src_p 0 {vcm + vdiff/2}
+vsn src_n 0 {vcm - vdiff/2}
+rsp src_p inp 100k
+rsn src_n inn 100k
+
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* clock, PD low, trim code at logic levels
+vclk clk_src 0 pulse(0 {vccd} 0.5u 2n 2n {0.5u-2n} 1u)
+rclk clk_src clk 100
+vpd pd 0 0
+vt0 trim0 0 {b0*vccd}
+vt1 trim1 0 {b1*vccd}
+vt2 trim2 0 {b2*vccd}
+vt3 trim3 0 {b3*vccd}
+vt4 trim4 0 {b4*vccd}
+vt5 trim5 0 {b5*vccd}
+vse search 0 {srch*vccd}
+
+xio clk pd trim0 trim1 trim2 trim3 trim4 trim5 search dout
++ clk_a pd_a pdb_a t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b search_a searchb_a dout_a
++ vdda vccd 0 crossings
+xbias vdda 0 pd_a pdb_a vbp vbn vb bias
+xcomp vdda 0 inp inn vbp vbn clk_a pd_a
++ t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b search_a searchb_a
++ dout_a decided comparator
+
+.control
+set num_threads=1
+save v(dout_a)
+let vh = vdda/2
+
+* trials 0-11 bisect the raw trip point (code 32 with SEARCH high leaves the DAC
+* balanced), 12-17 run the successive approximation at zero input as trim_search does,
+* and 18-29 bisect the trip point with the final code and SEARCH low
+let lo = -20m
+let hi = 20m
+let code = 0
+let trial = 0
+let n = 0
+while n lt 30
+  if n eq 12
+    if hi ge 20m | lo le -20m
+      echo "offset: raw trip point beyond +-20 mV"
+      quit 1
+    end
+    let offset_raw_mv = (lo + hi)/2*1e3
+    alterparam vdiff = 0
+  end
+  if n lt 12
+    let mid = (lo + hi)/2
+    alterparam vdiff = $&mid
+  end
+  if n ge 12
+    if n lt 18
+      let trial = code + 2^(17 - n)
+      let k = 0
+      while k lt 6
+        let bitk = floor(trial/2^k) - 2*floor(trial/2^(k+1))
+        alterparam b$&k = $&bitk
+        let k = k + 1
+      end
+    end
+  end
+  if n eq 18
+    let k = 0
+    while k lt 6
+      let bitk = floor(code/2^k) - 2*floor(code/2^(k+1))
+      alterparam b$&k = $&bitk
+      let k = k + 1
+    end
+    alterparam srch = 0
+    echo "offset: trim code $&code"
+    let lo = -20m
+    let hi = 20m
+  end
+  if n ge 18
+    let mid = (lo + hi)/2
+    alterparam vdiff = $&mid
+  end
+
+  reset
+  tran 5n 2.2u
+  let bit = -1e30
+  meas tran bit find v(dout_a) at=2.1u
+  set bits = "$&bit"
+  setplot const
+  let decision = $bits
+  if decision lt -1e29
+    echo "offset: no decision in trial $&n"
+    quit 1
+  end
+  let one = decision gt vh
+
+  if n ge 12
+    if n lt 18
+      if one
+        let code = trial
+      end
+    end
+  end
+  if n lt 12 or n ge 18
+    if one
+      let hi = mid
+    else
+      let lo = mid
+    end
+  end
+  let n = n + 1
+end
+if hi ge 20m | lo le -20m
+  echo "offset: calibrated trip point beyond +-20 mV"
+  quit 1
+end
+let offset_cal_mv = (lo + hi)/2*1e3
+echo "offset_raw_mv = $&offset_raw_mv"
+echo "offset_cal_mv = $&offset_cal_mv"
+.endc
+.end

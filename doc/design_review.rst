@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported only faults they could show. A second
+reading of the plan and the specification added cases 9 to 12. The table keeps each
+failing case, how serious it was, what was changed, and the test or run that covers it
+now. Where the cover is not built yet, the item is on the pending list in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 300 mV at the input the preamplifier is fully steered. The equaliser sets both
+       sampled nodes to about 0.36 V, and when the switches close each output steps by
+       about 50 mV. Through 4 fF of Cgd that puts 3 to 5 mV on each 100 kOhm node every
+       cycle, against the 1 mV kickback limit. A 1 mV input shows only 0.04 mV.
+     - serious
+     - The equaliser opens before the switches close, 250 fF of MIM at each preamplifier
+       output, and 1 pF at each comparator input.
+     - The kickback bench at +300 mV, -300 mV and +1 mV, peak over whole periods
+       including the falling edge, with the step on OUTP and OUTN printed. The run with
+       the equaliser held off is a copy of the netlist outside the product.
+   * - 2
+     - Steering a high bit into OUTN lowered the threshold with each code step, so adding
+       THR = 2 put the trip point 1 mV below the null and an idle input decided 1.
+     - serious
+     - A high bit sinks from OUTP, so a higher code needs a higher input for a 1.
+     - The trim_search testbench case with THR = 2, whose ramp must cross between +0.75
+       and +1.25 mV. The idle slots of the receive bench (THR = 2).
+   * - 3
+     - With VDDA at 1.9 V and VCCD at 1.7 V, a plain VDDA gate driven from VCCD leaks
+       0.1 to 0.3 uA, against the 100 nA power-down limit.
+     - serious
+     - Every crossing goes through a level shifter with no static path, and the clock is
+       gated on the logic side so the VDDA side sees no edge in power-down. The slow and
+       fast corners put VCCD at the other end of its range.
+     - The powerdown bench at VCCD 1.7 V and 1.9 V at every corner. The receive bench at
+       slow_cold and fast_hot crosses both ways.
+   * - 4
+     - A constant half unit in the DAC is absorbed by the search, which always ends with
+       the trip point in (0, 1 LSB]. At 70 C mean plus 3 sigma is 0.78 mV before DNL.
+     - moderate
+     - One more unit sinks from OUTN while SEARCH is high. Dropping SEARCH after the
+       search moves the trip point by exactly half a step.
+     - The offset bench (offset_cal_mv, mean and 3 sigma). The trim_search testbench
+       checks the residual over a spread of offsets. The sweep of one LSB with mismatch
+       off is not run yet.
+   * - 5
+     - A NAND SR latch reads the reset-low StrongARM outputs as set and reset at once,
+       so DOUT is 1 through the track phase and in power-down.
+     - moderate
+     - A NOR SR latch, with DOUT_A forced low in power-down.
+     - The receive and step benches read DOUT half a period after each edge. The
+       powerdown bench prints DOUT.
+   * - 6
+     - THR added to a code of 62 wrapped to 0, a threshold 16 mV low.
+     - moderate
+     - The sum saturates at 63, and the search holds at 0 and 63.
+     - The trim_search testbench cases at +15 mV and +17 mV with THR = 3, expecting 63.
+   * - 7
+     - The first plan loaded RF_IN with 5 kOhm, halving the loaded Q, and typed the
+       detector law from the square law. A model from those numbers misses by 6 dB.
+     - moderate
+     - The bench's match is lossless with Q set by the source, and the model will take
+       the match gain and the detector law from block runs at each corner.
+     - The receive bench prints the RF_IN amplitude at -40 dBm. The model bench is not
+       built yet.
+   * - 8
+     - The receive bench carries about 2,600 carrier cycles. A global tmax over the whole
+       run would take hours, and a planted fault caught only by receive costs 20 minutes.
+     - moderate
+     - The carrier is gated, so fine steps are taken only inside the pulse. Gate-level
+       benches carry no carrier. Planted circuit faults aim at step, kickback and model.
+     - The CPU time of each check in the whole run's report.
+   * - 9
+     - Step and kickback are signed off on schematics, and no check covers the layout. A
+       1 fF coupling from a latch output to a comparator input moves the source node by
+       about 1.6 mV.
+     - serious
+     - A configuration of kind analog for the drawn comparator blocks, with DRC, LVS and
+       the step and kickback rows on the extracted netlist.
+     - Not built yet (layouts of preamp, sampler, latch and trim_dac are pending).
+   * - 10
+     - No bench made the wake-up search trim a real offset. If the DAC gate line is still
+       charging when the search runs, the trip point ends several mV off later.
+     - serious
+     - The VBN branch of the bias is sized to settle the whole gate line well inside the
+       settle count.
+     - The step bench holds +7.6 mV between the sources from power-down release, steps
+       about that level, decides again 100 us later, then wakes up again against
+       -7.6 mV.
+   * - 11
+     - The receiver calibrates only after a power-down. A code found at 0 C with a
+       +7.6 mV offset is about 2 mV off at 70 C, because the step follows n kT/q.
+     - moderate
+     - PD must be pulsed, with the RF input idle, before the temperature moves 10 C from
+       the last calibration. The datasheet states this.
+     - The case that applies a code found at 0 C at 10 C is not built yet.
+   * - 12
+     - Raising READY with the last search decision let a consumer on rising edges take
+       that decision as the first data bit.
+     - moderate
+     - READY rises one clock later, on the falling edge after the first decision made
+       with SEARCH low and the final code.
+     - The trim_search testbench checks the READY edge. The receive bench judges DOUT
+       from the first rising edge with READY high.

@@ -1,0 +1,23 @@
+* bench: receive
+* expect: wake_us = 31.3 0.01
+* expect: errors = 2 0
+* Stand-ins with a known answer. READY rises at 33.0 us, so the first data edge is
+* 33.5 us and wake-up is 33.55 - 2.25 = 31.3 us. DOUT is right in the pulse (edges 49.5
+* and 50.5 us) and wrong once before it (40.5 us) and once after it (55.5 us).
+.subckt tavwake_slicer RF_IN CLK PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH DOUT VDDA VCCD VSS
+rrf RF_IN VSS 1meg
+vdout dout_src VSS pwl(0 0 40.6u 0 40.61u 1.8 41.4u 1.8 41.41u 0
++ 49.6u 0 49.61u 1.8 51.4u 1.8 51.41u 0 55.6u 0 55.61u 1.8 56.4u 1.8 56.41u 0)
+rdout dout_src DOUT 100
+.ends
+.subckt trim_search_rtl CLK PD DOUT THR0 THR1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH READY VCCD VSS
+vready ready_src VSS pwl(0 0 33.0u 0 33.01u 1.8)
+rready ready_src READY 100
+rt0 TRIM0 VSS 1meg
+rt1 TRIM1 VSS 1meg
+rt2 TRIM2 VSS 1meg
+rt3 TRIM3 VSS 1meg
+rt4 TRIM4 VSS 1meg
+rt5 TRIM5 VSS 1meg
+rse SEARCH VSS 1meg
+.ends
