@@ -20,6 +20,14 @@ Rload load 0 150k
 XMdac dac vbn 0 0 sky130_fd_pr__nfet_01v8 L=6 W=96 nf=64 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vdac load dac 0
 
+* the real preamp and trim DAC on VBP and VBN, inputs at the detector's common mode,
+* code 32 with SEARCH high
+Vcm cm 0 0.28
+Xpreamp vdda 0 cm cm outp outn vbp preamp
+Vhigh high 0 {vdd}
+Xdac_real 0 vbn outp outn 0 0 0 0 0 high
++ high high high high high 0 high 0 trim_dac
+
 * detector with its 28 VBN units and the VB gate loads, idle match on RF_IN
 Xdetector vdda 0 rfin vb vbn inp inn envelope_detector
 Cpreamp_p inp 0 1p

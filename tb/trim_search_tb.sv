@@ -1,4 +1,4 @@
-// Self-checking bench of trim_search around a behavioural comparator; cases from +cases=FILE
+// Self-checking bench of trim_search around a behavioural comparator model
 
 `timescale 1ns / 1ps
 

@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 0 240 0 0 {name=l22 lab=VSS}
 T {190 kOhm sets 250 nA from 47 mV} 60 170 0 0 0.2 0.2 {}
 T {VBN line} 260 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MP3 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MP3 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 320 -230 0 1 {name=l23 lab=VDDA}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l24 lab=VBP}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l25 lab=VBN}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l26 lab=VDDA}
-T {one unit, 250 nA into the diode} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN3 L=6 W=27 nf=18 mult=1
+T {four units, 1 uA into the diode} 340 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN3 L=6 W=1.5 nf=1 mult=72
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l27 lab=VBN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l28 lab=VBN}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l30 lab=VSS}
-T {18 units of 1.5/6 at 14 nA, settles 92 unit gates in 10 us} 340 40 0 0 0.2 0.2 {}
+T {72 copies of the 1.5/6 unit at 14 nA. The DAC outputs collapse under a 300 mV input and kick this line, so it runs at 1 uA to recover within a clock. The copies share one mismatch draw, which only scales the DAC step} 340 40 0 0 0.2 0.2 {}
 T {VB generator} 560 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP4 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -17,7 +17,7 @@ let kb_len = 1.5u
 set kb_levels = ( p300 m300 p1 )
 .endc
 
-.include ../../benches/include/kickback_measure.sp
+.include benches/include/kickback_measure.sp
 
 .control
 echo "peak_mv was printed for a garbled input"

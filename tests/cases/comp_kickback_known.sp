@@ -24,7 +24,7 @@ let kb_len = 1.5u
 set kb_levels = ( p300 m300 p1 )
 .endc
 
-.include ../../benches/include/kickback_measure.sp
+.include benches/include/kickback_measure.sp
 
 .control
 let expect = 0.7

@@ -15,7 +15,7 @@ set nm_minus = ref
 set nm_source = vin
 .endc
 
-.include ../../benches/include/noise_measure.sp
+.include benches/include/noise_measure.sp
 
 .control
 let expect = sqrt(1.380649e-23 * 300.15 / 1e-12) / 5 * 1e3

@@ -12,7 +12,7 @@ set nm_plus = out
 set nm_minus = ref
 .endc
 
-.include ../../benches/include/noise_measure.sp
+.include benches/include/noise_measure.sp
 
 .control
 echo "input_mv_rms was printed without an input source"

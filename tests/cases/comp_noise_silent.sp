@@ -13,7 +13,7 @@ set nm_minus = ref
 set nm_source = vin
 .endc
 
-.include ../../benches/include/noise_measure.sp
+.include benches/include/noise_measure.sp
 
 .control
 echo "input_mv_rms was printed for a silent circuit"

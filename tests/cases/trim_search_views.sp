@@ -92,7 +92,7 @@ foreach view r g
     let code_reset = code_reset + weight*(level gt vh)
     let level = -1
     meas tran level find v({$view}trim{$bit}) at=32.5u
-    if level < 0
+    if level lt -0.5
       echo "views: $view TRIM$bit not measured"
       let errors = errors + 1
     end
@@ -114,11 +114,11 @@ foreach view r g
   meas tran level_search find v({$view}search) at=20u
   let level_data = -1
   meas tran level_data find v({$view}search) at=32.5u
-  if level_search < vh
+  if level_search lt vh
     echo "views: $view SEARCH low during the search"
     let errors = errors + 1
   end
-  if level_data > vh
+  if level_data gt vh
     echo "views: $view SEARCH high after the search"
     let errors = errors + 1
   end

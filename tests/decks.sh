@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Stand-alone test decks in tests/cases/*.sp, run with ngspice from the project root
+#
+# A deck whose first line says "must fail" feeds a broken input and must stop ngspice
+# with an error. Every other deck must exit 0 and print no line starting with FAIL.
+# The trim_search decks belong to tests/logic.sh.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+out=build/tests/decks
+mkdir -p "$out"
+passed=0
+failed=0
+for deck in tests/cases/*.sp; do
+  case $(basename "$deck") in trim_search_*) continue ;; esac
+  name=$(basename "$deck" .sp)
+  sed "s#\$ROOT#$PWD#g" "$deck" > "$out/$name.sp"
+  timeout 600 ngspice -b "$out/$name.sp" > "$out/$name.log" 2>&1
+  status=$?
+  if head -n 1 "$deck" | grep -q 'must fail'; then
+    if [ $status -ne 0 ]; then ok=1; else ok=0; fi
+  else
+    if [ $status -eq 0 ] && ! grep -q '^FAIL' "$out/$name.log"; then ok=1; else ok=0; fi
+  fi
+  if [ $ok -eq 1 ]; then
+    echo "PASS $name"; passed=$((passed + 1))
+  else
+    echo "FAIL $name (exit $status, log: $out/$name.log)"; failed=$((failed + 1))
+  fi
+done
+echo "decks: $passed passed, $failed failed"
+[ $failed -eq 0 ]
