@@ -68,6 +68,21 @@ echo "wake_us = $&wake_us"
 * decisions: DOUT at mid-period after each rising edge
 let errors = 0
 let checked = 0
+
+* A consumer on rising edges takes DOUT just before the first edge with READY high, so
+* that value must already be a data decision (idle, so 0).
+let tsample = tfirst - 10n
+let bit = -1e30
+meas tran bit find v(dout) at=$&tsample
+if bit lt -1e29
+  echo "receive: no DOUT sample at the first READY edge"
+  quit 1
+end
+if bit gt vh
+  let errors = errors + 1
+  echo "receive: DOUT high at the first edge with READY high"
+end
+let checked = checked + 1
 let k = kready
 while k lt 59
   let tedge = tclk0 + k*1u

@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 320 100 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=CD2 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l19 lab=DB}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l20 lab=VSS}
-T {restoring inverters, minimum size} 580 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MD3P L=0.15 W=0.84 nf=1 mult=1
+T {restoring inverters, minimum width and L=0.5 to keep power-down leakage in the pA range at 70 C} 580 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MD3P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l21 lab=VDDA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=DB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l23 lab=CLKDB}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MD3N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MD3N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=l25 lab=CLKDB}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l26 lab=DB}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MD4P L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MD4P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l29 lab=VDDA}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l30 lab=CLKDB}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l31 lab=CLKD}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MD4N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MD4N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l34 lab=CLKDB}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l36 lab=VSS}
 T {LCLK = CLK and CLKD} 980 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MA1P L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MA1P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l37 lab=VDDA}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l38 lab=CLK}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l39 lab=NL}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l40 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MA2P L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MA2P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l41 lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l42 lab=CLKD}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l43 lab=NL}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l44 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MA1N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MA1N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1120 70 0 1 {name=l45 lab=NL}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l46 lab=CLK}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l47 lab=NA}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MA2N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MA2N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1120 170 0 1 {name=l49 lab=NA}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l50 lab=CLKD}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MLP L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MLP L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l53 lab=VDDA}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l54 lab=NL}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l55 lab=LCLK}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l56 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MLN L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MLN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1380 100 0 0 {name=l58 lab=NL}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l60 lab=VSS}
 T {PHI = not (CLK or CLKD or EQ), the switch gate} -20 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l61 lab=VDDA}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l62 lab=CLK}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l63 lab=NP1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l64 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP2 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l65 lab=NP1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=CLKD}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l67 lab=NP2}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l68 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP3 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l69 lab=NP2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l70 lab=EQ}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l71 lab=PHI}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l72 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 220 470 0 1 {name=l73 lab=PHI}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l74 lab=CLK}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l77 lab=PHI}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l78 lab=CLKD}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MN3 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 380 500 0 0 {name=l82 lab=EQ}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l84 lab=VSS}
 T {PHIB drives the dummies} 580 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MBP L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MBP L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l85 lab=VDDA}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l86 lab=PHI}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l87 lab=PHIB}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l88 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MBN L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MBN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 580 500 0 0 {name=l90 lab=PHI}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l92 lab=VSS}
 T {EQ follows DECIDED} 780 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=ME1P L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=ME1P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l93 lab=VDDA}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l94 lab=DECIDED}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l95 lab=EQB}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l96 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=ME1N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=ME1N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 820 470 0 1 {name=l97 lab=EQB}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l98 lab=DECIDED}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 820 500 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=ME2P L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=ME2P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -356,7 +356,7 @@ C {devices/lab_pin.sym} 1020 370 0 1 {name=l101 lab=VDDA}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l102 lab=EQB}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l103 lab=EQ}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l104 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=ME2N L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=ME2N L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -3,7 +3,37 @@
 Each entry is a failure met while building the design, with its cause and the fix. The
 run that showed it is named where it matters.
 
-## Benches
+## Circuits
+
+- **The trip point remembered a 300 mV step for about 2 us.** In the step bench at
+  typical, the second wake-up (calibrated against -7.6 mV, code 14) decided the -1 mV
+  input wrong 2 us after a +300 mV step and right 1 us later. Under full steering the
+  off side of the preamplifier falls to 0 V, the DAC units there drop into triode, and
+  their changing Cgd kicks the shared VBN line by 15 to 19 mV. The line was held by a
+  245 nA diode and recovered with a time constant of about 1 us, and with an unbalanced
+  code that moved the differential DAC current by almost 1 mV at the input. Fix: the VBN
+  diode now runs at 1 uA (72 copies of the unit, four VBP units feeding it), so the line
+  is back within 0.1 mV of its value 2 us after the step. The step bench then passed at
+  typical, slow_cold and fast_hot.
+- **Mirror devices fell into other model bins.** A wide multi-finger device is binned on
+  its total width, so a W=27, nf=18 diode carried 14.4 nA a finger where a single
+  W=1.5 finger carried 12.4 nA. In the DAC, bits 2 to 5 were 17% low to 15% high, and the
+  preamplifier tail gave 194 nA a finger instead of 248 nA. Fix: every mirrored device is
+  a single-finger instance of the unit (repeated, or with the kit device's own mult).
+- **The preamplifier gain was 7, not 11.** This PMOS reaches only about 17 /V of gm/Id in
+  weak inversion, where the plan assumed about 27 /V. Fix: 250 kOhm loads, for a gain of
+  about 8. The DAC unit was halved (two unit devices in series) to keep the step near
+  0.5 mV.
+- **The match resonated at 825 MHz.** The macro's input is about 38 fF (the coupling
+  MIM's bottom plate, the gate and the bias resistor), which the plan's 363 fF shunt did
+  not subtract. Fix: the benches' shunt is 325 fF, and -40 dBm now gives 61 mV peak at
+  RF_IN in the receive bench at typical.
+- **Kickback at fast_hot is 0.37 mV, not the plan's 0.1 mV.** The input device that
+  carries the whole tail at full steering goes into triode, so its Cgd grows to about
+  half its gate capacitance and couples the 8 mV step on its drain onto the input. It
+  meets the 1 mV limit on the schematic with a margin of 2.6; extraction will tell.
+
+## Benches and measurements
 
 - The control language took `let got = bit > vh` as a redirection to a file named `vh`,
   so every decision read as the raw voltage. The benches now compare with `gt`, `lt`,
@@ -13,3 +43,12 @@ run that showed it is named where it matters.
 - In the step bench the +1 mV input returned to the offset level exactly at the second
   checked edge, so that decision raced the input. The small step is now held 4 us.
   Found by the step measurement's stand-in case.
+- The startup bench found a false 14 us settling time at fast_hot from trapezoidal
+  ringing in the sensed current. It integrates with Gear.
+- The detector steps came out 17% low where ngspice's own step control was too coarse
+  inside the carrier pulse. The detector deck sets trtol=0.3, which agrees within 2% with
+  an 8 ps fixed-step reference, still without a global time-step limit.
+- The gate-level trim_search view misses clock edges at reltol=1e-3 with a 2 ns step, so
+  READY never rises. Every signoff run uses reltol=1e-4, which the generated netlist's
+  header states.
+- A save list stopped `.noise` with "no data saved". The noise deck saves everything.
