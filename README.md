@@ -47,7 +47,36 @@ last calibration.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (each leaf cell's xschem netlist with estimated
+wire loads, no layout yet), made by the whole `signoff run signoff/slicer.toml` of
+2026-12-25 on this tree, which ended SIGNOFF OPEN. Where a row is held at one corner
+only, the other columns are empty.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical | receive.errors | 0 bits | 0 | | | met |
+| carrier | receive.errors | 0 bits | 0 | 0 | 0 | met |
+| wakeup | receive.wake_us | at most 50 us | 29.3 | 29.3 | 29.3 | met |
+| step | step.errors | 0 decisions | 0 | 0 | 0 | met on the schematic; extraction pending |
+| kickback | kickback.peak_mv | at most 1.0 mV | 0.035 | 0.024 | 0.379 | met on the schematic; extraction pending |
+| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | -0.68 (mean -0.03, sigma 0.22) | | | met |
+| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma of 30 samples | printed | -11.6 (mean -0.17, sigma 3.8) | | | printed |
+| noise | noise.input_mv_rms, estimate from .noise | at most 0.15 mV rms (stretch) | 0.069 | | | met |
+| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.20 | 0.17 | 0.43 | met |
+| logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.37 | 0.90 to 1.32 | 3.11 to 4.16 | printed |
+| active | active.idd_ua | at most 20 uA | 6.69 | | | met |
+| startup | startup.settle_us | at most 10 us | 1.29 | 1.44 | 1.16 | met |
+| model_agreement | model.rf_1mv_error_db | within +-1 dB | | | | pending, no model yet |
+| model_pattern | model.pattern_errors | 0 bits (stretch) | | | | pending, no model yet |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | | | | pending, no model yet |
+| flow_routing, flow_setup, flow_hold | flow figures | 0 violations, slack at least 0 | | | | pending, no flow yet |
+
+The receive bench prints 61.3 mV peak at RF_IN for -40 dBm at typical (60.9 mV at
+slow_cold and 61.5 mV at fast_hot). The untrimmed offset's 3 sigma of 11.6 mV sits inside
+the trim range of about +-16.7 mV at 27 C (a step of about 0.53 mV, inferred from the offset
+bench's trip points with matched devices in a run outside CI), but with less margin than
+the first hand numbers gave, because the latch and the load resistors add more than was
+budgeted.
 
 ## Tools
 

@@ -21,17 +21,28 @@ run that showed it is named where it matters.
   preamplifier tail gave 194 nA a finger instead of 248 nA. Fix: every mirrored device is
   a single-finger instance of the unit (repeated, or with the kit device's own mult).
 - **The preamplifier gain was 7, not 11.** This PMOS reaches only about 17 /V of gm/Id in
-  weak inversion, where the plan assumed about 27 /V. Fix: 250 kOhm loads, for a gain of
+  weak inversion, where the first hand numbers assumed about 27 /V. Fix: 250 kOhm loads, for a gain of
   about 8. The DAC unit was halved (two unit devices in series) to keep the step near
   0.5 mV.
 - **The match resonated at 825 MHz.** The macro's input is about 38 fF (the coupling
-  MIM's bottom plate, the gate and the bias resistor), which the plan's 363 fF shunt did
+  MIM's bottom plate, the gate and the bias resistor), which the first 363 fF shunt did
   not subtract. Fix: the benches' shunt is 325 fF, and -40 dBm now gives 61 mV peak at
   RF_IN in the receive bench at typical.
-- **Kickback at fast_hot is 0.37 mV, not the plan's 0.1 mV.** The input device that
+- **Kickback at fast_hot is 0.38 mV, not the 0.1 mV first estimated.** The input device that
   carries the whole tail at full steering goes into triode, so its Cgd grows to about
   half its gate capacitance and couples the 8 mV step on its drain onto the input. It
   meets the 1 mV limit on the schematic with a margin of 2.6; extraction will tell.
+- **Power-down current was 155 nA at fast_hot.** The first signoff run measured
+  155 nA from VDDA at ff, 70 C, 1.9 V against the 100 nA limit, while typical gave 2 nA.
+  A block-by-block run put 73 nA in the sampler and 84 nA in the latch, whose logic was
+  drawn at L=0.15. Every device there that can carry current from VDDA is now at L=0.5
+  (the sampling switches, dummies and equaliser stay short). The same corner then gave
+  0.42 nA.
+- **The longer latch logic gave a 2.5 mV systematic offset.** DN and DP drove gates in
+  different stack positions of the NOR SR latch and of the DECIDED gate, and their Miller
+  load depended on the state the SR latch held. With L=0.5 that asymmetry grew to a
+  2.47 mV raw offset with matched devices. Each StrongARM output now drives one identical
+  inverter pair before the SR latch, and the raw offset with matched devices is 0.02 mV.
 
 ## Benches and measurements
 
