@@ -27,7 +27,9 @@ now. Where the cover is not built yet, the item is on the pending list in
        output, and 1 pF at each comparator input.
      - The kickback bench at +300 mV, -300 mV and +1 mV, peak over whole periods
        including the falling edge, with the step on OUTP and OUTN printed. The run with
-       the equaliser held off is a copy of the netlist outside the product.
+       the equaliser held off is a copy of the netlist outside the product, run once at
+       typical (0.022 mV against 0.041 mV with it on, because with a steady input the
+       equaliser's own charge dump is the main kick).
    * - 2
      - Steering a high bit into OUTN lowered the threshold with each code step, so adding
        THR = 2 put the trip point 1 mV below the null and an idle input decided 1.
@@ -96,7 +98,9 @@ now. Where the cover is not built yet, the item is on the pending list in
        settle count.
      - The step bench holds +7.6 mV between the sources from power-down release, steps
        about that level, decides again 100 us later, then wakes up again against
-       -7.6 mV.
+       -7.6 mV. The first version of this bench found a real fault of this kind (the VBN
+       line kicked by the DAC, see the design failures), and the stronger VBN branch
+       fixed it.
    * - 11
      - The receiver calibrates only after a power-down. A code found at 0 C with a
        +7.6 mV offset is about 2 mV off at 70 C, because the step follows n kT/q.
