@@ -49,10 +49,14 @@ if tready gt 37.5u
 end
 
 * ten whole clock periods after READY
-let ia = 1
-let ic = 1
+let ia = 1e30
+let ic = 1e30
 meas tran ia avg i(vdda) from=37.5u to=47.5u
 meas tran ic avg i(vccd) from=37.5u to=47.5u
+if ia gt 1e29 | ic gt 1e29
+  echo "active: no supply current measured"
+  quit 1
+end
 let iana = -ia*1e6
 let icua = -ic*1e6
 let idd_ua = iana + icua

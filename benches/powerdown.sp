@@ -34,13 +34,17 @@ save i(vdda) i(vccd) v(dout) v(ready)
 tran 5n 22u
 
 * clock running: whole periods 4.5 to 10.5 us
-let ia = -1
+let ia = 1e30
 meas tran ia avg i(vdda) from=4.5u to=10.5u
 * clock stopped: 14 to 22 us
-let ib = -1
+let ib = 1e30
 meas tran ib avg i(vdda) from=14u to=22u
-let ic = -1
+let ic = 1e30
 meas tran ic avg i(vccd) from=14u to=22u
+if ia gt 1e29 | ib gt 1e29 | ic gt 1e29
+  echo "powerdown: no supply current measured"
+  quit 1
+end
 let ivdda_na = -ia*1e9
 let ivdda_stopped_na = -ib*1e9
 let ivccd_na = -ic*1e9

@@ -19,7 +19,7 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p6 lab=SN}
 C {devices/ipin.sym} -400 0 0 0 {name=p7 lab=CLK}
 C {devices/ipin.sym} -400 20 0 0 {name=p8 lab=DECIDED}
 C {devices/opin.sym} -400 40 0 0 {name=p9 lab=LCLK}
-T {delay line: L=1 inverters into 24 fF MIM, two stages for about 3 ns} -20 -70 0 0 0.2 0.2 {}
+T {delay line: L=1 inverters into 24 fF MIM, two stages, so LCLK fires 3.3 to 5.1 ns after the switches open} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD1P L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -7,7 +7,7 @@ after each power-down the macro calibrates its own offset before it raises READY
 
 An NMOS source follower in weak inversion rectifies the carrier into a DC step, and an
 identical replica with no RF sets the reference. A resistively loaded PMOS preamplifier
-amplifies the difference by about 11, a 6-bit current DAC in its loads trims the offset,
+amplifies the difference by about 8, a 6-bit current DAC in its loads trims the offset,
 and a dynamic latch decides on each rising clock edge. Sampling switches sit between the
 preamplifier and the latch. They open before the latch fires, and once the latch has
 decided, its sampled nodes are shorted together and released just before the switches
