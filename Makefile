@@ -8,10 +8,12 @@ CORNER   ?= typical
 CELLS    := bias envelope_detector preamp trim_dac sampler latch level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES  := receive step kickback offset noise powerdown active startup
+LAYOUTS  := preamp sampler latch trim_dac
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists logic test ci clean $(BENCHES:%=bench-%)
+.PHONY: all netlists layout logic test ci clean $(BENCHES:%=bench-%)
 
-all: netlists logic
+all: netlists logic layout
 
 # Leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -21,6 +23,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Drawn blocks from their Magic scripts, one GDS each
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no $@ written, see $(@D)/$*.log"; exit 1; }
 
 # One bench at one corner while designing
 $(BENCHES:%=bench-%): bench-%: all

@@ -94,6 +94,12 @@ def build():
     return "\n".join(sch.lines) + "\n"
 
 
-if __name__ == "__main__":
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/trim_dac.sch")
+def main(arguments):
+    if len(arguments) > 1 or any(word.startswith("-") for word in arguments):
+        sys.exit("usage: trim_dac_sch.py [OUTPUT.sch]")
+    target = Path(arguments[0] if arguments else "xschem/trim_dac.sch")
     target.write_text(build())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
