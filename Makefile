@@ -8,7 +8,7 @@ CORNER   ?= typical
 CELLS    := bias envelope_detector preamp trim_dac sampler latch level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES  := receive step kickback offset noise powerdown active startup
-LAYOUTS  := preamp sampler latch trim_dac
+LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout logic test ci clean $(BENCHES:%=bench-%)
