@@ -40,19 +40,14 @@ class Schematic:
         self.label(source, x + 20, y + 30)
         self.label("VSS", x + 20, y)
 
-    def wire_cap(self, net, farads, x, y):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cw{net} value={farads} m=1}}")
-        self.label(net, x, y - 30)
-        self.label("VSS", x, y + 30)
 
 
-def unit_row(sch, suffix, y, units, drain):
-    middle = f"M{suffix}"
+def unit_row(sch, suffix, y, units, drain, gate="VBN"):
     for index in range(units):
         x = 100 * index
-        sch.nfet(f"MU{suffix}_{index}", x, y, 1.5, 6, 1, drain, "VBN", middle)
-        sch.nfet(f"ML{suffix}_{index}", x, y + 80, 1.5, 6, 1, middle, "VBN", "VSS")
-    return middle
+        middle = f"M{suffix}_{index}"
+        sch.nfet(f"MU{suffix}_{index}", x, y, 1.5, 6, 1, drain, gate, middle)
+        sch.nfet(f"ML{suffix}_{index}", x, y + 80, 1.5, 6, 1, middle, gate, "VSS")
 
 
 def build():
@@ -66,8 +61,8 @@ def build():
              "falls in another model bin and breaks the binary weights.", -400, -460)
     sch.text("While SEARCH is low the SEARCH unit's drain is shorted to VSS, so it carries no current.",
              -400, -430)
-    sch.text("Cw* are the wire estimate of each internal net, 3f on the nets along the two largest groups",
-             -400, 1500)
+    sch.text("Each unit has its own middle node, an uncontacted diffusion between its two gates, "
+             "so no middle is wired and the layout's extraction gives every load", -400, -400)
 
     for index, (kind, net) in enumerate(PORTS):
         sch.lines.append(f"C {{devices/{kind}.sym}} -700 {-400 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
@@ -78,19 +73,21 @@ def build():
         drain = f"D{k}"
         sch.nfet(f"MP{k}", -400, y, 0.5, 0.5, 1, "OUTP", f"T{k}", drain)
         sch.nfet(f"MN{k}", -250, y, 0.5, 0.5, 1, "OUTN", f"T{k}B", drain)
-        middle = unit_row(sch, str(k), y, 2 ** k, drain)
+        unit_row(sch, str(k), y, 2 ** k, drain)
         sch.text(f"bit {k}", -400, y + 60)
-        wire = "3f" if k >= 4 else "1f"
-        sch.wire_cap(drain, wire, 200 * k, 1600)
-        sch.wire_cap(middle, wire, 200 * k + 100, 1600)
 
     y = 220 * 6
     sch.nfet("MSN", -400, y, 0.5, 0.5, 1, "OUTN", "SEARCH", "DS")
     sch.nfet("MSD", -250, y, 0.5, 0.5, 1, "DS", "SEARCHB", "VSS")
-    middle = unit_row(sch, "S", y, 1, "DS")
+    unit_row(sch, "S", y, 1, "DS")
     sch.text("SEARCH unit", -400, y + 60)
-    sch.wire_cap("DS", "1f", 1200, 1600)
-    sch.wire_cap(middle, "1f", 1300, 1600)
+
+    y = 220 * 7
+    sch.text("dummy units around the array: 36 in the end columns with gates at VSS, 8 at the ends of "
+             "the active columns on the VBN gate line. Drains and sources are at VSS, so none carries "
+             "current.", -400, y - 60)
+    unit_row(sch, "DV", y, 36, "VSS", "VSS")
+    unit_row(sch, "DB", y + 220, 8, "VSS", "VBN")
     return "\n".join(sch.lines) + "\n"
 
 
