@@ -6,7 +6,6 @@ S {}
 E {}
 T {PMOS pair preamplifier, resistive loads} -400 -520 0 0 0.3 0.3 {}
 T {OUTP rises with INP: OUTP is the drain of M2, whose gate is INN} -400 -480 0 0 0.2 0.2 {}
-T {Cw* are the wire estimate of each internal net} 800 200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=INP}
@@ -299,24 +298,65 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=CON model=cap_mim_m3_1 W=11 
 C {devices/lab_pin.sym} 600 70 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l44 lab=VSS}
 T {250 fF at each output absorbs the equaliser's charge when the switches close} 450 -30 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 300 0 0 {name=CwTAIL value=1f m=1}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l45 lab=TAIL}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l46 lab=VSS}
-C {devices/capa.sym} 900 300 0 0 {name=CwNP1 value=1f m=1}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l47 lab=NP1}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l48 lab=VSS}
-C {devices/capa.sym} 1000 300 0 0 {name=CwNP2 value=1f m=1}
-C {devices/lab_pin.sym} 1000 270 0 0 {name=l49 lab=NP2}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l50 lab=VSS}
-C {devices/capa.sym} 1100 300 0 0 {name=CwNP3 value=1f m=1}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l51 lab=NP3}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l52 lab=VSS}
-C {devices/capa.sym} 1200 300 0 0 {name=CwNN1 value=1f m=1}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l53 lab=NN1}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l54 lab=VSS}
-C {devices/capa.sym} 1300 300 0 0 {name=CwNN2 value=1f m=1}
-C {devices/lab_pin.sym} 1300 270 0 0 {name=l55 lab=NN2}
-C {devices/lab_pin.sym} 1300 330 0 0 {name=l56 lab=VSS}
-C {devices/capa.sym} 1400 300 0 0 {name=CwNN3 value=1f m=1}
-C {devices/lab_pin.sym} 1400 270 0 0 {name=l57 lab=NN3}
-C {devices/lab_pin.sym} 1400 330 0 0 {name=l58 lab=VSS}
+T {Dummies at the ends of each drawn row, every terminal tied to one net so that they carry no current:} 800 180 0 0 0.2 0.2 {}
+T {pair fingers W=5 L=1 on TAIL, tail units W=2 L=2 on VDDA, load bars W=0.35 L=62 on VSS} 800 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MDP1 L=1 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 1 {name=ld1 lab=TAIL}
+C {devices/lab_pin.sym} 780 300 0 0 {name=ld2 lab=TAIL}
+C {devices/lab_pin.sym} 820 330 0 1 {name=ld3 lab=TAIL}
+C {devices/lab_pin.sym} 820 300 0 1 {name=ld4 lab=TAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MDP2 L=1 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 270 0 1 {name=ld5 lab=TAIL}
+C {devices/lab_pin.sym} 880 300 0 0 {name=ld6 lab=TAIL}
+C {devices/lab_pin.sym} 920 330 0 1 {name=ld7 lab=TAIL}
+C {devices/lab_pin.sym} 920 300 0 1 {name=ld8 lab=TAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MDT1 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=ld9 lab=VDDA}
+C {devices/lab_pin.sym} 980 300 0 0 {name=ld10 lab=VDDA}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=ld11 lab=VDDA}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=ld12 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 300 0 0 {name=MDT2 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=ld13 lab=VDDA}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=ld14 lab=VDDA}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=ld15 lab=VDDA}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=ld16 lab=VDDA}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RDN W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=ld17 lab=VSS}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=ld18 lab=VSS}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=ld19 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 300 0 0 {name=RDP W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=ld20 lab=VSS}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=ld21 lab=VSS}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=ld22 lab=VSS}
