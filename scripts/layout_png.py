@@ -33,10 +33,10 @@ def main():
     view.load_layer_props(str(layers))
     view.max_hier()
     if arguments.window:
-        view.zoom_box(db.DBox(*arguments.window))
+        box = db.DBox(*arguments.window)
     else:
-        view.zoom_fit()
-    box = view.box()
+        box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
     height = max(100, round(arguments.width * box.height() / box.width()))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
