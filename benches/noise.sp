@@ -1,4 +1,4 @@
-* noise: input-referred noise of the comparator in track, an estimate from .noise (ngspice has no periodic noise analysis and its devices are silent in transient)
+* noise: input-referred noise of the comparator in track, detector and replica as its source, an estimate from .noise (ngspice has no periodic noise analysis and its devices are silent in transient)
 
 .include $ROOT/spice/comparator.spice
 
@@ -11,14 +11,11 @@
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
-* bias on
+* bias on, CLK held low (switches on, latch in reset)
 vpd pd_l 0 0
-xls_pd pd_l pd_a pdb_a vccd vdda 0 level_shifter
-xbias vdda 0 pd_a pdb_a vbp vbn vb bias
-
-* CLK held low: switches on, latch in reset
 vlo lo 0 0
 vhi hi 0 {vccd}
+xls_pd pd_l pd_a pdb_a vccd vdda 0 level_shifter
 xls_clk lo clk_a clkb_a vccd vdda 0 level_shifter
 
 * trim code 32, SEARCH low
@@ -30,15 +27,27 @@ xls_t4 lo t4 t4b vccd vdda 0 level_shifter
 xls_t5 hi t5 t5b vccd vdda 0 level_shifter
 xls_search lo search searchb vccd vdda 0 level_shifter
 
-* differential input around the common mode, noiseless 100 kOhm sources
-vcm cm 0 {vcm}
-vdp srcp cm dc 0 ac 0.5
-vdn srcn cm dc 0 ac -0.5
-rsrcp srcp inp 100k noisy=0
-rsrcn srcn inn 100k noisy=0
-
+* detector and replica as the source, RF_IN on the idle match
+xbias vdda 0 pd_a pdb_a vbp vbn vb bias
+rant ant 0 50
+lmatch ant rf_in 92n
+cmatch rf_in 0 325f
+xdet vdda 0 rf_in vb vbn detp detn envelope_detector
+vtp detp inp dc 0 ac 0.5
+vtn detn inn dc 0 ac -0.5
+vtref tref 0 dc 0 ac 1
 xcomp vdda 0 inp inn vbp vbn clk_a pd_a t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b search searchb
 + dout_a decided comparator
+
+* the same comparator on noiseless 100 kOhm sources, for its own part
+xbias_q vdda 0 pd_a pdb_a vbp_q vbn_q vb_q bias
+vcm cm 0 {vcm}
+vqp srcp cm dc 0 ac 0.5
+vqn srcn cm dc 0 ac -0.5
+rsrcp srcp inp_q 100k noisy=0
+rsrcn srcn inn_q 100k noisy=0
+xcomp_q vdda 0 inp_q inn_q vbp_q vbn_q clk_a pd_a t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b search searchb
++ dout_q decided_q comparator
 
 * resistor check: a load-sized poly resistor on 1 pF must give the same kT/C noise
 * as an ideal resistor on 1 pF
@@ -52,7 +61,8 @@ cref rref 0 1p
 
 .control
 set num_threads=1
-* poly resistors must be noisy, or the figure below reads low
+
+* poly resistors must be noisy, or the figures below read low
 let ktc_ideal = -1
 let ktc_poly = -1
 noise v(rref) vrt dec 20 1 1g
@@ -70,11 +80,36 @@ if resistor_noise_ratio < 0.8 | resistor_noise_ratio > 1.2
   quit 1
 end
 
-* sampled nodes, referred to the differential input
-set nm_plus = xcomp.sp
-set nm_minus = xcomp.sn
-set nm_source = vdp
+* comparator alone
+set nm_name = comparator
+set nm_plus = xcomp_q.sp
+set nm_minus = xcomp_q.sn
+set nm_source = vqp
 .endc
 
 .include $ROOT/benches/include/noise_measure.sp
+
+.control
+* a control variable keeps the figure across plots
+set nm_comparator = $&input_mv_rms
+
+* comparator with the detector and replica
+set nm_name = input
+set nm_plus = xcomp.sp
+set nm_minus = xcomp.sn
+set nm_source = vtp
+.endc
+
+.include $ROOT/benches/include/noise_measure.sp
+
+.control
+let comparator_mv_rms = $nm_comparator
+if input_mv_rms < comparator_mv_rms
+  echo "noise: $&input_mv_rms mV rms with the detector is below $&comparator_mv_rms mV rms without it"
+  quit 1
+end
+let detector_mv_rms = sqrt(input_mv_rms^2 - comparator_mv_rms^2)
+echo "detector_mv_rms = $&detector_mv_rms"
+.endc
+
 .end

@@ -13,6 +13,7 @@ set num_threads=1
 set nm_plus = out
 set nm_minus = ref
 set nm_source = vin
+set nm_name = input
 .endc
 
 .include benches/include/noise_measure.sp

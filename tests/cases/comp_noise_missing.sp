@@ -10,6 +10,7 @@ vref ref 0 0
 set num_threads=1
 set nm_plus = out
 set nm_minus = ref
+set nm_name = input
 .endc
 
 .include benches/include/noise_measure.sp
