@@ -33,8 +33,8 @@ rant ant 0 50
 lmatch ant rf_in 92n
 cmatch rf_in 0 325f
 xdet vdda 0 rf_in vb vbn detp detn envelope_detector
-vtp detp inp dc 0 ac 0.5
-vtn detn inn dc 0 ac -0.5
+vtp inp detp dc 0 ac 0.5
+vtn inn detn dc 0 ac -0.5
 vtref tref 0 dc 0 ac 1
 xcomp vdda 0 inp inn vbp vbn clk_a pd_a t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b search searchb
 + dout_a decided comparator

@@ -1,4 +1,4 @@
-* offset: comparator and bias under mismatch, trim search and trip point found by bisection
+* offset: comparator, detector and bias under mismatch, trim search and trip point found by bisection
 
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/crossings.spice
@@ -6,7 +6,6 @@
 * Each trial is a short transient from the operating point with the input and the trim
 * code held, and the decision is read after the second rising edge. The search and the
 * bisection alter parameters between trials, which keeps this sample's mismatch.
-.param vcm = 0.28
 .param vdiff = 0
 .param b0 = 0
 .param b1 = 0
@@ -17,11 +16,13 @@
 .param srch = 1
 .csparam vdda = {vdd}
 
-* sources, 100 kOhm each side
-vsp src_p 0 {vcm + vdiff/2}
-vsn src_n 0 {vcm - vdiff/2}
-rsp src_p inp 100k
-rsn src_n inn 100k
+* detector and replica as the source, input offset in series
+* RF_IN sees the idle match's DC path only: the series inductor and shunt capacitor ring at
+* 868 MHz on every clock edge and made each trial four times slower.
+rant rf_in 0 50
+xdet vdda 0 rf_in vb vbn detp detn envelope_detector
+vsp inp detp {vdiff/2}
+vsn detn inn {vdiff/2}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -92,7 +93,7 @@ while n lt 30
       let k = k + 1
     end
     alterparam srch = 0
-    echo "offset: trim code $&code"
+    echo "trim_code = $&code"
     let lo = -20m
     let hi = 20m
   end
