@@ -20,39 +20,32 @@ proc pin {name layer x1 y1 x2 y2} {
   label $name c $layer
 }
 
-# Common-centroid order of the 8 x 4 active units. Each unit has a twin mirrored through
-# the centre. The 32 pairs are ranked by distance from the centre, and pair i goes to the
-# bit given by the trailing zeros of 32 - i (a ruler sequence), so every bit is spread over
-# inner and outer places. The innermost pair holds bit 0 and the SEARCH unit.
+# Common-centroid order of the 4 x 16 active units. Each unit has a twin mirrored through
+# the centre, so only the upper half is ranked: row by row from the centre outwards, with
+# column orders that make every step change the parity of row plus column. Rank i goes to
+# the bit given by the trailing zeros of 32 - i (a ruler sequence), so bit 5 fills a
+# checkerboard and every other bit is spread over the columns. Rank 0, next to the centre,
+# holds bit 0 and its twin the SEARCH unit.
 proc placement {} {
-  global unit_pitch_x unit_pitch_y
-  set pairs {}
-  for {set column 0} {$column < 4} {incr column} {
-    for {set row 8} {$row < 16} {incr row} {
-      set dx [expr {($column - 1.5) * $unit_pitch_x}]
-      set dy [expr {($row - 7.5) * $unit_pitch_y}]
-      lappend pairs [list [expr {hypot($dx, $dy)}] [expr {atan2($dy, $dx)}] $column $row]
-    }
-  }
-  set pairs [lsort -real -index 1 $pairs]
-  set pairs [lsort -real -index 0 $pairs]
+  set column_orders {{1 2 3 0} {2 1 0 3} {3 0 1 2} {0 3 2 1}}
   set owner [dict create]
   set rank 0
-  foreach pair $pairs {
-    lassign $pair radius angle column row
-    set j [expr {32 - $rank}]
-    set zeros 0
-    while {$j % 2 == 0} { set j [expr {$j / 2}]; incr zeros }
-    set twin [list [expr {3 - $column}] [expr {15 - $row}]]
-    if {$zeros == 5} {
-      dict set owner [list $column $row] D0
-      dict set owner $twin DS
-    } else {
-      set bit D[expr {5 - $zeros}]
-      dict set owner [list $column $row] $bit
-      dict set owner $twin $bit
+  for {set row 8} {$row < 16} {incr row} {
+    foreach column [lindex $column_orders [expr {($row - 8) % 4}]] {
+      set j [expr {32 - $rank}]
+      set zeros 0
+      while {$j % 2 == 0} { set j [expr {$j / 2}]; incr zeros }
+      set twin [list [expr {3 - $column}] [expr {15 - $row}]]
+      if {$zeros == 5} {
+        dict set owner [list $column $row] D0
+        dict set owner $twin DS
+      } else {
+        set bit D[expr {5 - $zeros}]
+        dict set owner [list $column $row] $bit
+        dict set owner $twin $bit
+      }
+      incr rank
     }
-    incr rank
   }
   return $owner
 }
