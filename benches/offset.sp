@@ -7,6 +7,8 @@
 * code held, and the decision is read after the second rising edge. The search and the
 * bisection alter parameters between trials, which keeps this sample's mismatch.
 .param vdiff = 0
+* a known input offset, swept across one step with mismatch off for the calibration residual
+.param input_offset = 0
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
@@ -21,8 +23,8 @@
 * 868 MHz on every clock edge and made each trial four times slower.
 rant rf_in 0 50
 xdet vdda 0 rf_in vb vbn detp detn envelope_detector
-vsp inp detp {vdiff/2}
-vsn detn inn {vdiff/2}
+vsp inp detp {(vdiff + input_offset)/2}
+vsn detn inn {(vdiff + input_offset)/2}
 
 * supplies
 vdda vdda 0 {vdd}
