@@ -29,7 +29,7 @@ vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
 * clock, PD low, trim code at logic levels
-vclk clk_src 0 pulse(0 {vccd} 0.5u 2n 2n {0.5u-2n} 1u)
+vclk clk_src 0 pulse(0 {vccd} 0.2u 2n 2n {0.5u-2n} 1u)
 rclk clk_src clk 100
 vpd pd 0 0
 vt0 trim0 0 {b0*vccd}
@@ -100,9 +100,9 @@ while n lt 26
   else
     option temp=10
   end
-  tran 5n 2.2u
+  tran 5n 0.35u
   let bit = -1e30
-  meas tran bit find v(dout_a) at=2.1u
+  meas tran bit find v(dout_a) at=0.3u
   set bits = "$&bit"
   setplot const
   let decision = $bits

@@ -4,7 +4,9 @@
 .include $ROOT/spice/crossings.spice
 
 * Each trial is a short transient from the operating point with the input and the trim
-* code held, and the decision is read after the second rising edge. The search and the
+* code held, and the decision is read 100 ns after the first rising edge. The operating
+* point is the settled track phase. Reading after the second edge instead gave the same
+* trip points at typical and took 2.6 times as long. The search and the
 * bisection alter parameters between trials, which keeps this sample's mismatch.
 .param vdiff = 0
 * a known input offset, swept across one step with mismatch off for the calibration residual
@@ -31,7 +33,7 @@ vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 
 * clock, PD low, trim code at logic levels
-vclk clk_src 0 pulse(0 {vccd} 0.5u 2n 2n {0.5u-2n} 1u)
+vclk clk_src 0 pulse(0 {vccd} 0.2u 2n 2n {0.5u-2n} 1u)
 rclk clk_src clk 100
 vpd pd 0 0
 vt0 trim0 0 {b0*vccd}
@@ -105,9 +107,9 @@ while n lt 30
   end
 
   reset
-  tran 5n 2.2u
+  tran 5n 0.35u
   let bit = -1e30
-  meas tran bit find v(dout_a) at=2.1u
+  meas tran bit find v(dout_a) at=0.3u
   set bits = "$&bit"
   setplot const
   let decision = $bits
