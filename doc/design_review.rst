@@ -53,8 +53,9 @@ now. Where the cover is not built yet, the item is on the pending list in
      - One more unit sinks from OUTN while SEARCH is high. Dropping SEARCH after the
        search moves the trip point by exactly half a step.
      - The offset bench (offset_cal_mv, mean and 3 sigma). The trim_search testbench
-       checks the residual over a spread of offsets. The sweep of one LSB with mismatch
-       off is not run yet.
+       checks the residual over a spread of offsets. The offset bench with mismatch off
+       and a known input offset from 0 to 0.6 mV in 0.1 mV steps, run once outside CI at
+       typical, left residuals between -0.25 and +0.19 mV (see the crossings record).
    * - 5
      - A NAND SR latch reads the reset-low StrongARM outputs as set and reset at once,
        so DOUT is 1 through the track phase and in power-down.
@@ -107,7 +108,9 @@ now. Where the cover is not built yet, the item is on the pending list in
      - moderate
      - PD must be pulsed, with the RF input idle, before the temperature moves 10 C from
        the last calibration. The datasheet states this.
-     - The case that applies a code found at 0 C at 10 C is not built yet.
+     - The drift bench, run outside CI at slow_cold: the code found at 0 C against
+       +7.6 mV (50) leaves 0.005 mV at 0 C and 0.28 mV at 10 C (see the crossings
+       record).
    * - 12
      - Raising READY with the last search decision let a consumer on rising edges take
        that decision as the first data bit.
@@ -116,3 +119,44 @@ now. Where the cover is not built yet, the item is on the pending list in
        with SEARCH low and the final code.
      - The trim_search testbench checks the READY edge. The receive bench judges DOUT
        from the first rising edge with READY high.
+   * - 13
+     - The noise figure missed the sampled nodes' kT/C. The bench integrated to 1 GHz,
+       but the sampling switch into the latch's few femtofarads has its pole near
+       10 GHz. The comparator alone then reads 0.169 mV rms at the input, not 0.069 mV,
+       and the detector and replica add their own noise on top.
+     - serious for the figure (a stretch row)
+     - The noise bench sweeps to 1 THz and prints where the spectrum has fallen 40 dB
+       below its level at 1 MHz. The detector and replica, biased and with RF_IN on the
+       idle match, are the source, and the comparator's and the detector's parts are
+       printed apart. Three attempts to reach 0.15 mV are recorded in the design
+       failures; each one broke the binding kickback row, so the stretch row stays
+       unmet.
+     - The noise bench (input_mv_rms, comparator_mv_rms, detector_mv_rms, and the 40 dB
+       points). A known-answer case: a switch into 15 fF must give kT/C within 10%.
+       A bare resistor, flat to 1 THz, must fail.
+   * - 14
+     - The offset bench left out the detector pair, whose mismatch adds about 1.6 mV of
+       sigma at the comparator input.
+     - moderate
+     - The offset bench takes the detector and replica as its source, with the test
+       offset in series. It prints the trim code of each sample, so a search that
+       saturates at 0 or 63 shows.
+     - The offset bench (30 samples at typical in CI). The samples at slow_cold and
+       fast_hot are recorded in the crossings record.
+   * - 15
+     - A stray copy of the trim DAC schematic named ``--help`` stood at the root, because
+       the generator took its first argument as the output path.
+     - minor
+     - The file is gone, and the generator refuses any option.
+     - tests/generated.sh runs the generator with ``--help`` and checks that it fails
+       and writes nothing.
+   * - 16
+     - CI took 29 min 45 s on a clean clone, with the active bench running last and
+       alone for 12 minutes. Extraction, the drawn blocks' configurations and the faults
+       must fit as well.
+     - moderate
+     - Benches are listed longest first. Each offset trial reads the first decision
+       after its operating point (2.6 times faster, same trip points). The planted
+       circuit fault aims at the kickback row.
+     - The whole run's report gives each check's seconds; the closing note of each
+       landing lists them.
