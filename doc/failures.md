@@ -44,6 +44,26 @@ run that showed it is named where it matters.
   2.47 mV raw offset with matched devices. Each StrongARM output now drives one identical
   inverter pair before the SR latch, and the raw offset with matched devices is 0.02 mV.
 
+- **Input-referred noise is 0.200 mV rms, not 0.069 mV.** The first noise bench
+  integrated to 1 GHz and missed the sampled nodes' kT/C, whose switch pole is near
+  10 GHz. Swept to 1 THz with the detector and replica as the source, the noise bench at
+  typical gives 0.200 mV (comparator 0.169 mV, detector 0.107 mV), against the 0.15 mV
+  stretch row. The sampled nodes hold only the latch's input gates, about 5 fF, which is
+  most of the comparator's part. Three attempts, each with the noise bench at typical
+  and the kickback bench at fast_hot on a copy of the netlists:
+  1. 40 fF of MIM from SP and from SN to VSS: noise 0.130 mV, kickback 2.88 mV.
+  2. 20 fF there and 500 fF (in place of 250 fF) at each preamplifier output: noise
+     0.129 mV, kickback 1.26 mV. With 1 pF outputs and 40 fF, 0.112 mV and 1.27 mV.
+  3. Attempt 2 with half-width shorted dummies from each output to the opposite input,
+     to cancel the pair's Cgd: kickback 1.27 mV, unchanged.
+  The third run shows where the kick goes. Under full steering the input device that
+  carries the tail sits in triode, and the equaliser's dump reaches its gate through
+  the whole channel, not through the overlap that a neutralising dummy copies. A larger
+  sampling capacitor therefore costs kickback in proportion, and the binding kickback row
+  wins. The design keeps the first cut's sampled nodes, and the stretch row stays unmet
+  at 0.200 mV. Keeping the input device out of triode (a cascode, or a clamp on the
+  output swing) would be the next step.
+
 ## Benches and measurements
 
 - The control language took `let got = bit > vh` as a redirection to a file named `vh`,
