@@ -7,7 +7,6 @@ E {}
 T {PMOS-input StrongARM latch, NOR SR latch, decided flag} -400 -400 0 0 0.3 0.3 {}
 T {SP above SN raises DP, which sets Q, so DOUT_A = 1 when SP was above SN.} -400 -360 0 0 0.2 0.2 {}
 T {DN and DP reset low while LCLK is low, which a NOR latch reads as hold. PD forces Q and DOUT_A low.} -400 -340 0 0 0.2 0.2 {}
-T {Cw* are the wire estimate of each internal net} -400 1140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -240 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=SP}
@@ -455,36 +454,6 @@ C {devices/lab_pin.sym} 480 900 0 0 {name=l130 lab=ND}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l132 lab=VSS}
 T {logic gates: minimum width, L=0.5 for leakage in power-down} 480 730 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=CwLCLKB value=1f m=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l133 lab=LCLKB}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 100 1200 0 0 {name=CwTL value=1f m=1}
-C {devices/lab_pin.sym} 100 1170 0 0 {name=l135 lab=TL}
-C {devices/lab_pin.sym} 100 1230 0 0 {name=l136 lab=VSS}
-C {devices/capa.sym} 200 1200 0 0 {name=CwX1 value=1f m=1}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l137 lab=X1}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l138 lab=VSS}
-C {devices/capa.sym} 300 1200 0 0 {name=CwX2 value=1f m=1}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l139 lab=X2}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l140 lab=VSS}
-C {devices/capa.sym} 400 1200 0 0 {name=CwDN value=1f m=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l141 lab=DN}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l142 lab=VSS}
-C {devices/capa.sym} 500 1200 0 0 {name=CwDP value=1f m=1}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l143 lab=DP}
-C {devices/lab_pin.sym} 500 1230 0 0 {name=l144 lab=VSS}
-C {devices/capa.sym} 600 1200 0 0 {name=CwQ value=1f m=1}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l145 lab=Q}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l146 lab=VSS}
-C {devices/capa.sym} 700 1200 0 0 {name=CwQB value=1f m=1}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l147 lab=QB}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l148 lab=VSS}
-C {devices/capa.sym} 800 1200 0 0 {name=CwQI value=1f m=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l149 lab=QI}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l150 lab=VSS}
-C {devices/capa.sym} 900 1200 0 0 {name=CwND value=1f m=1}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l151 lab=ND}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l152 lab=VSS}
 T {buffers: DN and DP each drive one identical inverter, so both regeneration nodes see the same load whatever the SR latch holds} 1500 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MBN1P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -590,15 +559,3 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=lbbp297 lab=DPS}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=lbbp298 lab=DPI}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=lbbp299 lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=lbbp2100 lab=VSS}
-C {devices/capa.sym} 2000 800 0 0 {name=CwB1 value=1f}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=lcw1 lab=DNI}
-C {devices/lab_pin.sym} 2000 830 0 0 {name=lcw2 lab=VSS}
-C {devices/capa.sym} 2100 800 0 0 {name=CwB2 value=1f}
-C {devices/lab_pin.sym} 2100 770 0 0 {name=lcw3 lab=DNS}
-C {devices/lab_pin.sym} 2100 830 0 0 {name=lcw4 lab=VSS}
-C {devices/capa.sym} 2000 1100 0 0 {name=CwB3 value=1f}
-C {devices/lab_pin.sym} 2000 1070 0 0 {name=lcw5 lab=DPI}
-C {devices/lab_pin.sym} 2000 1130 0 0 {name=lcw6 lab=VSS}
-C {devices/capa.sym} 2100 1100 0 0 {name=CwB4 value=1f}
-C {devices/lab_pin.sym} 2100 1070 0 0 {name=lcw7 lab=DPS}
-C {devices/lab_pin.sym} 2100 1130 0 0 {name=lcw8 lab=VSS}

@@ -9,7 +9,6 @@ T {CLK rises: PHI falls at once and opens the switches, LCLK follows through the
 T {DECIDED rises: EQ shorts SP and SN, so the next sample starts without memory.} -400 -240 0 0 0.2 0.2 {}
 T {CLK falls: LCLK falls and the latch resets, DECIDED and EQ fall, and PHI closes the switches} -400 -220 0 0 0.2 0.2 {}
 T {only once EQ and the delayed clock are both low.} -400 -200 0 0 0.2 0.2 {}
-T {Cw* are the wire estimate of each internal net} -400 1040 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -100 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -80 0 0 {name=p3 lab=OUTP}
@@ -437,39 +436,3 @@ C {devices/lab_pin.sym} 820 820 0 1 {name=l125 lab=SP}
 C {devices/lab_pin.sym} 780 850 0 0 {name=l126 lab=EQ}
 C {devices/lab_pin.sym} 820 880 0 1 {name=l127 lab=SN}
 C {devices/lab_pin.sym} 820 850 0 1 {name=l128 lab=VSS}
-C {devices/capa.sym} 0 1100 0 0 {name=CwDA value=1f m=1}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l129 lab=DA}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l130 lab=VSS}
-C {devices/capa.sym} 100 1100 0 0 {name=CwDB value=1f m=1}
-C {devices/lab_pin.sym} 100 1070 0 0 {name=l131 lab=DB}
-C {devices/lab_pin.sym} 100 1130 0 0 {name=l132 lab=VSS}
-C {devices/capa.sym} 200 1100 0 0 {name=CwCLKDB value=1f m=1}
-C {devices/lab_pin.sym} 200 1070 0 0 {name=l133 lab=CLKDB}
-C {devices/lab_pin.sym} 200 1130 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 300 1100 0 0 {name=CwCLKD value=1f m=1}
-C {devices/lab_pin.sym} 300 1070 0 0 {name=l135 lab=CLKD}
-C {devices/lab_pin.sym} 300 1130 0 0 {name=l136 lab=VSS}
-C {devices/capa.sym} 400 1100 0 0 {name=CwNL value=1f m=1}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l137 lab=NL}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l138 lab=VSS}
-C {devices/capa.sym} 500 1100 0 0 {name=CwNA value=1f m=1}
-C {devices/lab_pin.sym} 500 1070 0 0 {name=l139 lab=NA}
-C {devices/lab_pin.sym} 500 1130 0 0 {name=l140 lab=VSS}
-C {devices/capa.sym} 600 1100 0 0 {name=CwNP1 value=1f m=1}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l141 lab=NP1}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l142 lab=VSS}
-C {devices/capa.sym} 700 1100 0 0 {name=CwNP2 value=1f m=1}
-C {devices/lab_pin.sym} 700 1070 0 0 {name=l143 lab=NP2}
-C {devices/lab_pin.sym} 700 1130 0 0 {name=l144 lab=VSS}
-C {devices/capa.sym} 800 1100 0 0 {name=CwPHI value=1f m=1}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l145 lab=PHI}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l146 lab=VSS}
-C {devices/capa.sym} 900 1100 0 0 {name=CwPHIB value=1f m=1}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l147 lab=PHIB}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l148 lab=VSS}
-C {devices/capa.sym} 1000 1100 0 0 {name=CwEQB value=1f m=1}
-C {devices/lab_pin.sym} 1000 1070 0 0 {name=l149 lab=EQB}
-C {devices/lab_pin.sym} 1000 1130 0 0 {name=l150 lab=VSS}
-C {devices/capa.sym} 1100 1100 0 0 {name=CwEQ value=1f m=1}
-C {devices/lab_pin.sym} 1100 1070 0 0 {name=l151 lab=EQ}
-C {devices/lab_pin.sym} 1100 1130 0 0 {name=l152 lab=VSS}
