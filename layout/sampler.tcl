@@ -93,7 +93,7 @@ proc pin {name layer x y} {
 }
 
 # A kit device placed by its channel: (xc, yc) is the channel centre.
-# gate: t (contact above the channel) or b (below); nf = 2 gets alternating contacts.
+# gate: t (contact above the channel) or b (below); below L = 0.26 the kit alternates them.
 # Offsets of the channel from the cell origin, measured on the kit's generator.
 proc dev {name model w l nf xc yc gate {flip 0}} {
   set tc [expr {$gate eq "t"}]
@@ -105,7 +105,7 @@ proc dev {name model w l nf xc yc gate {flip 0}} {
   select top cell
   set lb [box values]
   popstack
-  if {$nf > 1} {
+  if {$nf > 1 && $l < 0.26} {
     set off 0.0
   } elseif {[string match nfet* $model]} {
     set off [expr {$tc ? -0.155 : 0.155}]

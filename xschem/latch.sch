@@ -559,3 +559,83 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=lbbp297 lab=DPS}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=lbbp298 lab=DPI}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=lbbp299 lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=lbbp2100 lab=VSS}
+T {dummies at the ends of the drawn rows, tied off: each low-Vt and W=1 pfet dummy shares the outer X1 or X2 strip,} 2400 -120 0 0 0.2 0.2 {}
+T {gate and other side on VDDA; the nfet dummies next to MN1 and MN2 are shorted to VSS} 2400 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MDUI1 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=ldum1 lab=VDDA}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=ldum2 lab=VDDA}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=ldum3 lab=X1}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=ldum4 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=MDUI2 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=ldum5 lab=VDDA}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=ldum6 lab=VDDA}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=ldum7 lab=X2}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=ldum8 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MDUC1 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=ldum9 lab=VDDA}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=ldum10 lab=VDDA}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=ldum11 lab=X1}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=ldum12 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDUC2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=ldum13 lab=VDDA}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=ldum14 lab=VDDA}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=ldum15 lab=X2}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=ldum16 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MDUN1 L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=ldum17 lab=VSS}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=ldum18 lab=VSS}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=ldum19 lab=VSS}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=ldum20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MDUN2 L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=ldum21 lab=VSS}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=ldum22 lab=VSS}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=ldum23 lab=VSS}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=ldum24 lab=VSS}

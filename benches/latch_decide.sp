@@ -1,0 +1,63 @@
+* latch_decide: the latch alone, decision time at 1 mV
+*
+* SP and SN sit 1 mV apart about 0.45 V (the preamp's 0.43 V output common mode plus the
+* sampler's hold step), each held as the sampler holds them: 20 fF, recharged through
+* 1 MOhm between decisions, so the latch's own kickback on them counts. LCLK comes at
+* VDDA levels with 0.5 ns edges; SP is above SN for the edge at 1 us and below it for
+* the edge at 2 us. DOUT_A drives 5 fF (the level shifter), DECIDED 3 fF (the sampler).
+*
+* Figures:
+*   decide_p_ns, decide_n_ns  LCLK rising through VDDA/2 to DECIDED rising through VDDA/2,
+*                             at +1 mV and at -1 mV
+*   decide_ns                 the longer of the two, judged; printed only when DOUT_A
+*                             reads 1 after the first decision and 0 after the second
+
+.param vcm = 0.45
+.param vd = 1m
+.csparam vhalf = {vdd/2}
+
+vdda vdda 0 {vdd}
+vpd pd 0 0
+
+vsp sp_src 0 pwl(0 {vcm + vd/2} 1.5u {vcm + vd/2} 1.501u {vcm - vd/2})
+vsn sn_src 0 pwl(0 {vcm - vd/2} 1.5u {vcm - vd/2} 1.501u {vcm + vd/2})
+rsp sp_src sp 1meg
+rsn sn_src sn 1meg
+csp sp 0 20f
+csn sn 0 20f
+
+vlclk lclk 0 pulse(0 {vdd} 1u 0.5n 0.5n 499.5n 1u)
+
+xl vdda 0 sp sn lclk pd dout_a decided latch
+cdout dout_a 0 5f
+cdec decided 0 3f
+
+.control
+set num_threads=1
+tran 0.05n 2.3u
+meas tran tl1 when v(lclk)=$&vhalf rise=1
+meas tran td1 when v(decided)=$&vhalf rise=1
+meas tran tl2 when v(lclk)=$&vhalf rise=2
+meas tran td2 when v(decided)=$&vhalf rise=2
+meas tran d1 find v(dout_a) at=1.3u
+meas tran d2 find v(dout_a) at=2.3u
+let dp = (td1 - tl1) * 1e9
+let dn = (td2 - tl2) * 1e9
+echo "decide_p_ns = $&dp"
+echo "decide_n_ns = $&dn"
+if d1 < vhalf
+  echo "latch_decide: DOUT_A low after +1 mV"
+else
+  if d2 > vhalf
+    echo "latch_decide: DOUT_A high after -1 mV"
+  else
+    let worst = dp
+    if dn > dp
+      let worst = dn
+    end
+    echo "decide_ns = $&worst"
+  end
+end
+.endc
+
+.end
