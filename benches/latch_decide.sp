@@ -35,27 +35,35 @@ cdec decided 0 3f
 .control
 set num_threads=1
 tran 0.05n 2.3u
+let tl1 = -1
+let td1 = -1
+let tl2 = -1
+let td2 = -1
 meas tran tl1 when v(lclk)=$&vhalf rise=1
 meas tran td1 when v(decided)=$&vhalf rise=1
 meas tran tl2 when v(lclk)=$&vhalf rise=2
 meas tran td2 when v(decided)=$&vhalf rise=2
 meas tran d1 find v(dout_a) at=1.3u
 meas tran d2 find v(dout_a) at=2.3u
-let dp = (td1 - tl1) * 1e9
-let dn = (td2 - tl2) * 1e9
-echo "decide_p_ns = $&dp"
-echo "decide_n_ns = $&dn"
-if d1 < vhalf
-  echo "latch_decide: DOUT_A low after +1 mV"
+if tl1 < 0 | td1 < 0 | tl2 < 0 | td2 < 0
+  echo "latch_decide: LCLK or DECIDED did not rise through VDDA/2 twice"
 else
-  if d2 > vhalf
-    echo "latch_decide: DOUT_A high after -1 mV"
+  let dp = (td1 - tl1) * 1e9
+  let dn = (td2 - tl2) * 1e9
+  echo "decide_p_ns = $&dp"
+  echo "decide_n_ns = $&dn"
+  if d1 < vhalf
+    echo "latch_decide: DOUT_A low after +1 mV"
   else
-    let worst = dp
-    if dn > dp
-      let worst = dn
+    if d2 > vhalf
+      echo "latch_decide: DOUT_A high after -1 mV"
+    else
+      let worst = dp
+      if dn > dp
+        let worst = dn
+      end
+      echo "decide_ns = $&worst"
     end
-    echo "decide_ns = $&worst"
   end
 end
 .endc

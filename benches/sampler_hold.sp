@@ -11,12 +11,15 @@
 *                           when the switches are open and LCLK fires
 *   hold_error_mv           (SP - SN) held, minus (OUTP - OUTN) before the edge: the
 *                           sampler's own differential error, judged
+*   lclk_delay_ns           PHI falling to LCLK rising, each through VDDA/2, at the same edge
+*                           (printed: the delay line's margin for the latch)
 * A pair that did not track OUTP and OUTN before the edge (within 1 mV), or that follows their
 * 50 mV move at 3.008 us by more than 2 mV before EQ fires at 3.02 us, prints no hold_error_mv.
 
 .param vcm = 0.43
 .param vd = 8m
 .param tedge = 3u
+.csparam vhalf = {vdd/2}
 
 vdda vdda 0 {vdd}
 
@@ -52,6 +55,16 @@ meas tran sp_a find v(sp) at=ta
 meas tran sn_a find v(sn) at=ta
 meas tran sp_c find v(sp) at=tc
 meas tran sn_c find v(sn) at=tc
+let tphi = -1
+let tlclk = -1
+meas tran tphi when v(xs.phi)=$&vhalf fall=2
+meas tran tlclk when v(lclk)=$&vhalf rise=2
+if tphi > 0 & tlclk > 0
+  let lclk_delay = (tlclk - tphi) * 1e9
+  echo "lclk_delay_ns = $&lclk_delay"
+else
+  echo "sampler_hold: PHI did not fall or LCLK did not rise at the edge"
+end
 let track = max(abs(sp_b - op_b), abs(sn_b - on_b))
 let follow = max(abs(sp_c - sp_a), abs(sn_c - sn_a))
 let step_sp = (sp_a - sp_b) * 1e3

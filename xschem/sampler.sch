@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Sampling switches, equaliser and their phases} -400 -300 0 0 0.3 0.3 {}
-T {CLK rises: PHI falls at once and opens the switches, LCLK follows through the delay line (about 3 ns).} -400 -260 0 0 0.2 0.2 {}
+T {CLK rises: PHI falls at once and opens the switches, LCLK follows through the delay line (3.4 ns typical, 4.2 ns drawn).} -400 -260 0 0 0.2 0.2 {}
 T {DECIDED rises: EQ shorts SP and SN, so the next sample starts without memory.} -400 -240 0 0 0.2 0.2 {}
 T {CLK falls: LCLK falls and the latch resets, DECIDED and EQ fall, and PHI closes the switches} -400 -220 0 0 0.2 0.2 {}
 T {only once EQ and the delayed clock are both low.} -400 -200 0 0 0.2 0.2 {}
@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p6 lab=SN}
 C {devices/ipin.sym} -400 0 0 0 {name=p7 lab=CLK}
 C {devices/ipin.sym} -400 20 0 0 {name=p8 lab=DECIDED}
 C {devices/opin.sym} -400 40 0 0 {name=p9 lab=LCLK}
-T {delay line: L=1 inverters into 24 fF MIM, two stages, so LCLK fires 3.3 to 5.1 ns after the switches open} -20 -70 0 0 0.2 0.2 {}
+T {delay line: L=1 inverters into 24 fF MIM, two stages, so LCLK fires 2.6 to 4.8 ns after the switches open (3.2 to 5.9 ns drawn, benches/sampler_hold.sp)} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD1P L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
