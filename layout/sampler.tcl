@@ -36,10 +36,12 @@ set xs      2.6     ;# switch centre |x| (nf=2, SP in the middle)
 set xd      1.3     ;# dummy centre |x|
 set xloop   3.6     ;# PHI return |x|
 set xstrap  4.4     ;# VSS straps |x|
-set sw_room 4.8     ;# |x| from which the optional SP/SN caps may sit
-# optional sampling caps SP-VSS and SN-VSS: side of the square top plate in um, 0 = none
-# (about 25 fF at 3.4, 40 fF at 4.4; add XCSP/XCSN to xschem/sampler.sch with the same size)
+set sw_room 5.7     ;# |x| from which the optional SP/SN caps sit (their bottom plates)
+# optional sampling caps SP-VSS and SN-VSS (cap_mim_m3_1, top plate on SP or SN): side of
+# the square in um, 0 = none. About 25 fF at 3.4 and 40 fF at 4.3; with a size here, add
+# XCSP (SP VSS) and XCSN (SN VSS) of the same W = L to xschem/sampler.sch.
 set cs_side 0
+set ycs    -4.4     ;# their centre y
 # delay-line caps (as in the schematic, W = L = 3.3)
 set cd_side 3.3
 
@@ -253,7 +255,7 @@ R nwell [expr {$xL - 1.3}] [expr {$YP - 0.55}] [expr {$xRt + 1.3}] [expr {$YRD +
 # ---------------------------------------------------------------- delay-line MIM caps
 # top plate (first terminal) on the delay node, bottom plate on VSS
 set ycap 8.7
-proc cap {name side xo yo} {
+proc cap {name side xo yo {flip 0}} {
   box values 0 0 0 0
   magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
   set cell [instance list celldef $name]
@@ -262,6 +264,7 @@ proc cap {name side xo yo} {
   set lb [box values]
   popstack
   select cell $name
+  if {$flip} { sideways }
   move to [expr {[iu $xo] + [lindex $lb 0]}] [expr {[iu $yo] + [lindex $lb 1]}]
   select clear
   return $lb
@@ -346,7 +349,27 @@ V metal1 0 [expr {$yDt+0.16}] $yEQ 0.29
 via1 0 $yEQ
 H metal2 $yEQ [expr {-$COL(EQ)}] $COL(EQ) 0.26
 via2 $COL(EQ) $yEQ
-rail p $yRB [expr {-$xstrap - 0.4}] [expr {$xstrap + 0.4}]
+# optional sampling caps, mirrored: the kit's cell has its bottom-plate strip on one side,
+# turned outwards on both; top plates reached on M4 from SP and SN, bottom plates on VSS
+set xrb [expr {$xstrap + 0.4}]
+if {$cs_side > 0} {
+  set xo [expr {$sw_room + $cs_side/2.0 + 0.93}]
+  cap XCSP $cs_side [expr {-$xo}] $ycs 1
+  cap XCSN $cs_side $xo $ycs
+  set xrb [expr {$xo + $cs_side/2.0 + 1.1}]
+  foreach s {-1 1} {
+    set xv [expr {$s*4.3}]
+    H metal2 $ySP [expr {$s*$xs}] $xv 0.26
+    via2 $xv $ySP
+    via3 $xv $ySP
+    R metal3 [expr {$xv - 0.25}] [expr {$ySP - 0.25}] [expr {$xv + 0.25}] [expr {$ySP + 0.25}]
+    H metal4 $ySP $xv [expr {$s*($xo - 0.73)}] 0.4
+    set xb [expr {$s*($xo - 0.73 + $cs_side/2.0 + 0.6)}]
+    stack12 $xb $ycs
+    V metal1 $xb $yRB $ycs 0.26
+  }
+}
+rail p $yRB [expr {-$xrb}] $xrb
 
 # ---------------------------------------------------------------- ports
 pin VDDA metal1 [expr {$xL}] $YRD
