@@ -6,7 +6,8 @@
 #   LCLKB bar (M1), fed by two M3 verticals at +-xlk, one each side of the core
 #   R1  tail MTL, two fingers, TL in the middle, VDDA outside, gates up to LCLKB
 #   R2  input pair MI1 | MI2 (low Vt) sharing TL, a dummy at each end (gate and source on VDDA)
-#       SP and SN leave on M3 sideways just under it and stop inside the VDDA straps
+#       SP and SN leave sideways just under it, on M3 over the VDDA straps, then on M1 under a
+#       VDDA plate (M2) where they pass under the LCLKB verticals (M3), to ports at the edges
 #   R3  MC1 | MC2 with a dummy at each outer end, gates down
 #   --  cross-coupling: gate links MC1-MN1 (DP) and MC2-MN2 (DN), DN and DP cross on M3
 #   R4  MN1 | MN2 with a shorted dummy at each outer end, gates up
@@ -33,7 +34,8 @@ set yXN1  -7.3      ;# DN crossing to the MC2-MN2 gates (M3)
 set yXN2  -8.0      ;# DP crossing to the MC1-MN1 gates (M3)
 set yVS   -9.65     ;# R4 VSS join (M1)
 set yCV  -11.6      ;# core VSS rail
-set xsp    2.4      ;# |x| where SP and SN end
+set xsp    3.4      ;# |x| where SP and SN step down from M3 to M1
+set xspo   6.0      ;# |x| of the SP and SN ports, past the LCLKB verticals
 set xvd    2.8      ;# VDDA straps |x|
 set xlk    4.5      ;# LCLKB verticals |x| (the clock inverter's drain below)
 set xvs    5.0      ;# core VSS return |x|
@@ -176,6 +178,12 @@ foreach s {-1 1} {
   R metal1 [expr {$xg-0.23}] [expr {$ySP-0.16}] [expr {$xg+0.23}] $p2
   stack12 $xg $ySP
   H metal3 $ySP $xg [expr {$s*$xsp}] 0.33
+  # out to the port on M1, under a VDDA plate on M2 where LCLKB's vertical (M3) passes over
+  stack12 [expr {$s*$xsp}] $ySP
+  H metal1 $ySP [expr {$s*$xsp}] [expr {$s*$xspo}] 0.23
+  R metal2 [expr {$s*($xlk - 0.65)}] [expr {$ySP - 0.45}] [expr {$s*($xlk + 0.65)}] [expr {$ySP + 0.9}]
+  H metal1 [expr {$ySP + 0.75}] [expr {$s*$xvd}] [expr {$s*($xlk - 0.3)}] 0.23
+  via1 [expr {$s*($xlk - 0.3)}] [expr {$ySP + 0.75}]
   # R3: outer VDDA strip up and out to the strap; dummy gate bridged to it
   V metal1 [expr {$s*1.975}] $r3t [expr {$r3t + 0.35}] 0.23
   H metal1 [expr {$r3t + 0.35}] [expr {$s*1.975}] [expr {$s*$xvd}] 0.23
@@ -365,8 +373,8 @@ foreach x [list $xE1 $xE2] {
 # ---------------------------------------------------------------- ports
 pin VDDA metal1 $xL $YRD
 pin VSS  metal1 $xL $YRV
-pin SP   metal3 [expr {-$xsp + 0.1}] $ySP
-pin SN   metal3 [expr {$xsp - 0.1}] $ySP
+pin SP   metal1 [expr {-$xspo + 0.1}] $ySP
+pin SN   metal1 [expr {$xspo - 0.1}] $ySP
 pin LCLK metal2 [lindex $GATES(LCLK) 0] [trk 0]
 pin PD   metal2 $xPDpin [trk 5]
 pin DOUT_A metal3 $COL(DOUT_A) [expr {$YP - 1.0}]
