@@ -50,20 +50,23 @@ def main(argv=None):
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()
-        if node.source_layer_index >= 0 or True:
-            name = (node.name or "").lower()
-            src = node.source
-            hide = any(w in name for w in ("text", "label", "pin", "boundary", "fill", "dummy", "block"))
-            if "/5" in src or "/16" in src or "/28" in src or src.startswith("235/"):
-                hide = True
-            if hide:
-                node.visible = False
+        name = (node.name or "").lower()
+        src = node.source
+        hide = any(w in name for w in ("text", "label", "pin", "boundary", "fill", "dummy", "block"))
+        if "/5" in src or "/16" in src or "/28" in src or src.startswith("235/"):
+            hide = True
+        if hide:
+            node.visible = False
         it.next()
 
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(args.width * box.height() / max(box.width(), 1e-9)))
-    opts = lay.SaveImageOptions() if hasattr(lay, "SaveImageOptions") else None
+    # frame the cell's own box with a small margin, at the cell's aspect ratio
+    cell = view.cellview(idx).cell
+    box = cell.dbbox()
+    margin = 0.03 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    height = max(100, int(round(args.width * box.height() / max(box.width(), 1e-9))))
+    view.resize(args.width, height)
+    view.zoom_box(box)
     tmp = args.png + ".tmp.png"
     view.save_image(tmp, args.width, height)
     del layout
