@@ -7,7 +7,6 @@ E {}
 T {PMOS-input StrongARM latch, NOR SR latch, decided flag} -400 -400 0 0 0.3 0.3 {}
 T {SP above SN raises DP, which sets Q, so DOUT_A = 1 when SP was above SN.} -400 -360 0 0 0.2 0.2 {}
 T {DN and DP reset low while LCLK is low, which a NOR latch reads as hold. PD forces Q and DOUT_A low.} -400 -340 0 0 0.2 0.2 {}
-T {Cw* are the wire estimate of each internal net} -400 1140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -240 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=SP}
@@ -56,7 +55,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=LCLKB}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=TL}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDDA}
-T {tail W=2 L=0.5: leaks only pA when off at 70 C, and decides 1 mV in 5.8 ns at slow_cold, 2.9 ns at fast_hot} 350 -120 0 0 0.2 0.2 {}
+T {tail W=2 L=0.5: leaks only pA when off at 70 C, and decides 1 mV held on 20 fF in 6.2 ns at slow_cold, 2.9 ns at fast_hot (10.8 ns and 4.4 ns drawn, benches/latch_decide.sp)} 350 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MI1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -455,36 +454,6 @@ C {devices/lab_pin.sym} 480 900 0 0 {name=l130 lab=ND}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l132 lab=VSS}
 T {logic gates: minimum width, L=0.5 for leakage in power-down} 480 730 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=CwLCLKB value=1f m=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l133 lab=LCLKB}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 100 1200 0 0 {name=CwTL value=1f m=1}
-C {devices/lab_pin.sym} 100 1170 0 0 {name=l135 lab=TL}
-C {devices/lab_pin.sym} 100 1230 0 0 {name=l136 lab=VSS}
-C {devices/capa.sym} 200 1200 0 0 {name=CwX1 value=1f m=1}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l137 lab=X1}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l138 lab=VSS}
-C {devices/capa.sym} 300 1200 0 0 {name=CwX2 value=1f m=1}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l139 lab=X2}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l140 lab=VSS}
-C {devices/capa.sym} 400 1200 0 0 {name=CwDN value=1f m=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l141 lab=DN}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l142 lab=VSS}
-C {devices/capa.sym} 500 1200 0 0 {name=CwDP value=1f m=1}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l143 lab=DP}
-C {devices/lab_pin.sym} 500 1230 0 0 {name=l144 lab=VSS}
-C {devices/capa.sym} 600 1200 0 0 {name=CwQ value=1f m=1}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l145 lab=Q}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l146 lab=VSS}
-C {devices/capa.sym} 700 1200 0 0 {name=CwQB value=1f m=1}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l147 lab=QB}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l148 lab=VSS}
-C {devices/capa.sym} 800 1200 0 0 {name=CwQI value=1f m=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l149 lab=QI}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l150 lab=VSS}
-C {devices/capa.sym} 900 1200 0 0 {name=CwND value=1f m=1}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l151 lab=ND}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l152 lab=VSS}
 T {buffers: DN and DP each drive one identical inverter, so both regeneration nodes see the same load whatever the SR latch holds} 1500 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MBN1P L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -590,15 +559,83 @@ C {devices/lab_pin.sym} 1820 1170 0 1 {name=lbbp297 lab=DPS}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=lbbp298 lab=DPI}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=lbbp299 lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=lbbp2100 lab=VSS}
-C {devices/capa.sym} 2000 800 0 0 {name=CwB1 value=1f}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=lcw1 lab=DNI}
-C {devices/lab_pin.sym} 2000 830 0 0 {name=lcw2 lab=VSS}
-C {devices/capa.sym} 2100 800 0 0 {name=CwB2 value=1f}
-C {devices/lab_pin.sym} 2100 770 0 0 {name=lcw3 lab=DNS}
-C {devices/lab_pin.sym} 2100 830 0 0 {name=lcw4 lab=VSS}
-C {devices/capa.sym} 2000 1100 0 0 {name=CwB3 value=1f}
-C {devices/lab_pin.sym} 2000 1070 0 0 {name=lcw5 lab=DPI}
-C {devices/lab_pin.sym} 2000 1130 0 0 {name=lcw6 lab=VSS}
-C {devices/capa.sym} 2100 1100 0 0 {name=CwB4 value=1f}
-C {devices/lab_pin.sym} 2100 1070 0 0 {name=lcw7 lab=DPS}
-C {devices/lab_pin.sym} 2100 1130 0 0 {name=lcw8 lab=VSS}
+T {dummies at the ends of the drawn rows, tied off: each low-Vt and W=1 pfet dummy shares the outer X1 or X2 strip,} 2400 -120 0 0 0.2 0.2 {}
+T {gate and other side on VDDA; the nfet dummies next to MN1 and MN2 are shorted to VSS} 2400 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MDUI1 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=ldum1 lab=VDDA}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=ldum2 lab=VDDA}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=ldum3 lab=X1}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=ldum4 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=MDUI2 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=ldum5 lab=VDDA}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=ldum6 lab=VDDA}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=ldum7 lab=X2}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=ldum8 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MDUC1 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=ldum9 lab=VDDA}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=ldum10 lab=VDDA}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=ldum11 lab=X1}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=ldum12 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MDUC2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=ldum13 lab=VDDA}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=ldum14 lab=VDDA}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=ldum15 lab=X2}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=ldum16 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MDUN1 L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=ldum17 lab=VSS}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=ldum18 lab=VSS}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=ldum19 lab=VSS}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=ldum20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MDUN2 L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=ldum21 lab=VSS}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=ldum22 lab=VSS}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=ldum23 lab=VSS}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=ldum24 lab=VSS}

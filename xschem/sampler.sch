@@ -5,11 +5,10 @@ V {}
 S {}
 E {}
 T {Sampling switches, equaliser and their phases} -400 -300 0 0 0.3 0.3 {}
-T {CLK rises: PHI falls at once and opens the switches, LCLK follows through the delay line (about 3 ns).} -400 -260 0 0 0.2 0.2 {}
+T {CLK rises: PHI falls at once and opens the switches, LCLK follows through the delay line (3.4 ns typical, 4.2 ns drawn).} -400 -260 0 0 0.2 0.2 {}
 T {DECIDED rises: EQ shorts SP and SN, so the next sample starts without memory.} -400 -240 0 0 0.2 0.2 {}
 T {CLK falls: LCLK falls and the latch resets, DECIDED and EQ fall, and PHI closes the switches} -400 -220 0 0 0.2 0.2 {}
 T {only once EQ and the delayed clock are both low.} -400 -200 0 0 0.2 0.2 {}
-T {Cw* are the wire estimate of each internal net} -400 1040 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -100 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -80 0 0 {name=p3 lab=OUTP}
@@ -19,7 +18,7 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p6 lab=SN}
 C {devices/ipin.sym} -400 0 0 0 {name=p7 lab=CLK}
 C {devices/ipin.sym} -400 20 0 0 {name=p8 lab=DECIDED}
 C {devices/opin.sym} -400 40 0 0 {name=p9 lab=LCLK}
-T {delay line: L=1 inverters into 24 fF MIM, two stages, so LCLK fires 3.3 to 5.1 ns after the switches open} -20 -70 0 0 0.2 0.2 {}
+T {delay line: L=1 inverters into 24 fF MIM, two stages, so LCLK fires 2.6 to 4.8 ns after the switches open (3.2 to 5.9 ns drawn, benches/sampler_hold.sp)} -20 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD1P L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -437,39 +436,3 @@ C {devices/lab_pin.sym} 820 820 0 1 {name=l125 lab=SP}
 C {devices/lab_pin.sym} 780 850 0 0 {name=l126 lab=EQ}
 C {devices/lab_pin.sym} 820 880 0 1 {name=l127 lab=SN}
 C {devices/lab_pin.sym} 820 850 0 1 {name=l128 lab=VSS}
-C {devices/capa.sym} 0 1100 0 0 {name=CwDA value=1f m=1}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l129 lab=DA}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l130 lab=VSS}
-C {devices/capa.sym} 100 1100 0 0 {name=CwDB value=1f m=1}
-C {devices/lab_pin.sym} 100 1070 0 0 {name=l131 lab=DB}
-C {devices/lab_pin.sym} 100 1130 0 0 {name=l132 lab=VSS}
-C {devices/capa.sym} 200 1100 0 0 {name=CwCLKDB value=1f m=1}
-C {devices/lab_pin.sym} 200 1070 0 0 {name=l133 lab=CLKDB}
-C {devices/lab_pin.sym} 200 1130 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 300 1100 0 0 {name=CwCLKD value=1f m=1}
-C {devices/lab_pin.sym} 300 1070 0 0 {name=l135 lab=CLKD}
-C {devices/lab_pin.sym} 300 1130 0 0 {name=l136 lab=VSS}
-C {devices/capa.sym} 400 1100 0 0 {name=CwNL value=1f m=1}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l137 lab=NL}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l138 lab=VSS}
-C {devices/capa.sym} 500 1100 0 0 {name=CwNA value=1f m=1}
-C {devices/lab_pin.sym} 500 1070 0 0 {name=l139 lab=NA}
-C {devices/lab_pin.sym} 500 1130 0 0 {name=l140 lab=VSS}
-C {devices/capa.sym} 600 1100 0 0 {name=CwNP1 value=1f m=1}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l141 lab=NP1}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l142 lab=VSS}
-C {devices/capa.sym} 700 1100 0 0 {name=CwNP2 value=1f m=1}
-C {devices/lab_pin.sym} 700 1070 0 0 {name=l143 lab=NP2}
-C {devices/lab_pin.sym} 700 1130 0 0 {name=l144 lab=VSS}
-C {devices/capa.sym} 800 1100 0 0 {name=CwPHI value=1f m=1}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l145 lab=PHI}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l146 lab=VSS}
-C {devices/capa.sym} 900 1100 0 0 {name=CwPHIB value=1f m=1}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l147 lab=PHIB}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l148 lab=VSS}
-C {devices/capa.sym} 1000 1100 0 0 {name=CwEQB value=1f m=1}
-C {devices/lab_pin.sym} 1000 1070 0 0 {name=l149 lab=EQB}
-C {devices/lab_pin.sym} 1000 1130 0 0 {name=l150 lab=VSS}
-C {devices/capa.sym} 1100 1100 0 0 {name=CwEQ value=1f m=1}
-C {devices/lab_pin.sym} 1100 1070 0 0 {name=l151 lab=EQ}
-C {devices/lab_pin.sym} 1100 1130 0 0 {name=l152 lab=VSS}
