@@ -3,7 +3,7 @@
 #
 # A deck whose first line says "must fail" feeds a broken input and must stop ngspice
 # with an error. Every other deck must exit 0 and print no line starting with FAIL.
-# The trim_search decks belong to tests/logic.sh.
+# The trim_search decks belong to tests/logic.sh and the blocks_* cases to the block suites.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -14,7 +14,7 @@ failed=0
 # three decks at a time, judged in order afterwards
 decks=()
 for deck in tests/cases/*.sp; do
-  case $(basename "$deck") in trim_search_*) continue ;; esac
+  case $(basename "$deck") in trim_search_*|blocks_*) continue ;; esac
   decks+=("$deck")
 done
 
