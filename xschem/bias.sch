@@ -123,37 +123,38 @@ C {devices/lab_pin.sym} 580 -200 0 0 {name=l32 lab=VBP}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l33 lab=VB}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l34 lab=VDDA}
 T {one unit, 250 nA} 640 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN4 L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MN4 L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l35 lab=VB}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l36 lab=VB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l37 lab=NS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l38 lab=VSS}
 T {copy of the detector follower, so its source tracks NS} 640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=R2A W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=R2A W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 90 0 1 {name=l39 lab=NS}
 C {devices/lab_pin.sym} 620 150 0 1 {name=l40 lab=NS1}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 240 0 0 {name=R2B W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 240 0 0 {name=R2B W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l42 lab=NS1}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l43 lab=NS2}
 C {devices/lab_pin.sym} 600 240 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 360 0 0 {name=R2C W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 360 0 0 {name=R2C W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l45 lab=NS2}
 C {devices/lab_pin.sym} 620 390 0 1 {name=l46 lab=NS3}
 C {devices/lab_pin.sym} 600 360 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R2D W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R2D W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 450 0 1 {name=l48 lab=NS3}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l50 lab=VSS}
-T {1.08 MOhm, 5.7 times the core resistor, puts NS at 0.27 V (PTAT)} 660 300 0 0 0.2 0.2 {}
+T {1.44 MOhm, 7.6 times the core resistor, puts NS at 0.36 V (PTAT). The detector runs its follower at about} 660 300 0 0 0.2 0.2 {}
+T {2.8 times this current, so its outputs sit near 0.28 V} 660 320 0 0 0.2 0.2 {}
 T {start-up} -740 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=MS4 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -26,21 +26,22 @@ C {devices/lab_pin.sym} -60 -250 0 1 {name=l6 lab=RP}
 C {devices/lab_pin.sym} -60 -190 0 1 {name=l7 lab=GP}
 C {devices/lab_pin.sym} -80 -220 0 0 {name=l8 lab=VSS}
 T {2 x 250 kOhm gate bias, 0.5 us with the 1 pF} 20 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MDP L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -60 0 0 {name=MDP L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 lab=GP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=INP}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=VSS}
-T {10/1 follower, weak inversion at 200 nA} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MSP L=6 W=21 nf=14 mult=1
+T {10/2 thick oxide: at -10 dBm the gate swings 1.9 V about VB (0 V in power-down), beyond a 1.8 V oxide.} 60 -80 0 0 0.2 0.2 {}
+T {20 um2 keeps the pair at about 2 mV sigma; a larger gate detunes the match} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MSP L=2 W=1.5 nf=1 mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -53,7 +54,8 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l13 lab=INP}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=VSS}
-T {14 VBN units of 1.5/6, 200 nA sink} 60 120 0 0 0.2 0.2 {}
+T {48 units of 1.5/2 on VBN, about 0.7 uA. The follower is off when a carrier stops, so this sink alone} 60 120 0 0 0.2 0.2 {}
+T {discharges the 2 pF output: 0.35 V in 1.1 us at slow_cold. L=2 keeps the VBN line lighter than 1.5/6 units} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=CFP model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l17 lab=INP}
 C {devices/lab_pin.sym} 200 110 0 0 {name=l18 lab=VSS}
@@ -70,20 +72,20 @@ C {sky130_fd_pr/res_high_po.sym} 540 -220 0 0 {name=RBN2 W=0.35 L=250 model=res_
 C {devices/lab_pin.sym} 540 -250 0 1 {name=l24 lab=RN}
 C {devices/lab_pin.sym} 540 -190 0 1 {name=l25 lab=GN}
 C {devices/lab_pin.sym} 520 -220 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MDN L=1 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -60 0 0 {name=MDN L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l27 lab=VDDA}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l28 lab=GN}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 lab=INN}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 80 0 0 {name=MSN L=6 W=21 nf=14 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 80 0 0 {name=MSN L=2 W=1.5 nf=1 mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
