@@ -1,36 +1,27 @@
 * overstress: detector device voltages at the absolute maximum RF input, active and in power-down (run outside CI, VDDA 1.9 V)
 
-.include $ROOT/spice/comparator.spice
-.include $ROOT/spice/crossings.spice
-.include $ROOT/spice/tavwake_slicer.spice
-
 * absolute maximum available power at the match input
 .param prf_dbm = -10
 .param emf = {sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 .param pd_level = 0
 .param tpulse = 2.5u
-.param tlen = 2u
+.param tlen = 1.5u
 .csparam tpulse = {tpulse}
 .csparam tlen = {tlen}
 
-* supplies
+* supplies and the power-down request from the logic domain, held for the whole run
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
-
-* clock, and PD held for the whole run
-vclk clk_src 0 pulse(0 {vccd} 0.5u 2n 2n {0.5u-2n} 1u)
-rclk clk_src clk 100
 vpd pd_src 0 {pd_level*vccd}
-rpd pd_src pd 100
+rpd pd_src pdin 1k
+xshift pdin pd pdb vccd vdda 0 level_shifter
 
-* trim held at mid code, search off
-rt5 trim5 vccd 10k
-rt4 trim4 0 10k
-rt3 trim3 0 10k
-rt2 trim2 0 10k
-rt1 trim1 0 10k
-rt0 trim0 0 10k
-rse search 0 10k
+* bias, detector, and its load: the preamplifier and the trim DAC at code 32, SEARCH low
+xbias vdda 0 pd pdb vbp vbn vb bias
+xdet vdda 0 rf_in vb vbn inp inn envelope_detector
+xpre vdda 0 inp inn outp outn vbp preamp
+vhigh high 0 {vdd}
+xdac 0 vbn outp outn 0 0 0 0 0 high high high high high high 0 0 high trim_dac
 
 * carrier: 50 Ohm source and the lossless L match of Q 10, gated as in the receive bench
 venv env 0 pwl(0 0 {tpulse} 0 {tpulse+1n} 1 {tpulse+tlen} 1 {tpulse+tlen+1n} 0)
@@ -39,12 +30,9 @@ rsrc emf_node match 50
 lmatch match rf_in 92n
 cmatch rf_in 0 325f
 
-xdut rf_in clk pd trim0 trim1 trim2 trim3 trim4 trim5 search dout vdda vccd 0 tavwake_slicer
-cload_dout dout 0 5f
-
 .control
 set num_threads=1
-save v(rf_in) v(vdda) v(xdut.xdet.gp) v(xdut.xdet.rp) v(xdut.xdet.gn) v(xdut.inp) v(xdut.inn) v(xdut.vb) v(xdut.vbn)
+save v(rf_in) v(vdda) v(xdet.gp) v(xdet.rp) v(xdet.gn) v(inp) v(inn) v(vb) v(vbn)
 
 * Ratings, from the SKY130 PDK documentation, Device Details: "5.0V/10.5V NMOS FET",
 * "1.8V NMOS FET", "MiM Capacitor" and "P+ poly precision resistors", each under
@@ -58,18 +46,104 @@ let passive_v = 5.0
 let tstop = tpulse + tlen + 0.5u
 
 * The carrier is sampled at 23 points a cycle, so its peaks are not missed.
-set mode = active
 tran 0.1n $&tstop 0 50p
-source $ROOT/benches/overstress_check.ctl
+* follower MDP: drain VDDA, gate GP, source INP, body VSS
+let vgs = v(xdet.gp) - v(inp)
+let vgd = v(xdet.gp) - v(vdda)
+let follower_vgs = vecmax(abs(vgs)) / thick_vgs
+let follower_vgd = vecmax(abs(vgd)) / thick_vgs
+let follower_vgb = vecmax(abs(v(xdet.gp))) / thick_vgs
+let follower_vds = vecmax(abs(v(vdda) - v(inp))) / thick_vds
+let follower_vbs = vecmax(-1*v(inp))
+let gate_min = vecmin(v(xdet.gp))
+let gate_max = vecmax(v(xdet.gp))
+let vgd_min = vecmin(vgd)
+let vgs_min = vecmin(vgs)
+let inp_max = vecmax(v(inp))
+let rf_in_peak = vecmax(v(rf_in))
+echo "overstress active: gate $&gate_min to $&gate_max V, VGD down to $&vgd_min V, VGS down to $&vgs_min V"
+echo "overstress active: INP up to $&inp_max V, RF_IN $&rf_in_peak V peak, follower VBS up to $&follower_vbs V"
+
+* replica MDN
+let replica_vgs = vecmax(abs(v(xdet.gn) - v(inn))) / thick_vgs
+let replica_vgd = vecmax(abs(v(xdet.gn) - v(vdda))) / thick_vgs
+let replica_vds = vecmax(abs(v(vdda) - v(inn))) / thick_vds
+
+* sinks MSP and MSN: drain INP or INN, gate VBN, source and body VSS
+let sink_vds = vecmax(abs(v(inp))) / thin_vds
+let sink_vgd = vecmax(abs(v(vbn) - v(inp))) / thin_vgs
+let sink_vgs = vecmax(abs(v(vbn))) / thin_vgs
+let replica_sink_vds = vecmax(abs(v(inn))) / thin_vds
+
+* coupling and filter capacitors, gate bias resistors
+let coupling_cap = vecmax(abs(v(rf_in) - v(xdet.gp))) / passive_v
+let filter_cap = vecmax(abs(v(inp))) / passive_v
+let bias_res1 = vecmax(abs(v(vb) - v(xdet.rp))) / passive_v
+let bias_res2 = vecmax(abs(v(xdet.rp) - v(xdet.gp))) / passive_v
+
+echo "overstress active: follower VGS $&follower_vgs VGD $&follower_vgd VGB $&follower_vgb VDS $&follower_vds"
+echo "overstress active: replica VGS $&replica_vgs VGD $&replica_vgd VDS $&replica_vds"
+echo "overstress active: sink VDS $&sink_vds VGD $&sink_vgd VGS $&sink_vgs, replica sink VDS $&replica_sink_vds"
+echo "overstress active: coupling cap $&coupling_cap, filter cap $&filter_cap, bias resistors $&bias_res1 $&bias_res2"
+
+compose fractions values $&follower_vgs $&follower_vgd $&follower_vgb $&follower_vds $&replica_vgs $&replica_vgd $&replica_vds $&sink_vds $&sink_vgd $&sink_vgs $&replica_sink_vds $&coupling_cap $&filter_cap $&bias_res1 $&bias_res2
+let worst_fraction = vecmax(fractions)
+if follower_vbs gt 0.01
+  echo "overstress active: follower source below its body"
+  quit 1
+end
 echo "active_worst_fraction = $&worst_fraction"
 echo "active_follower_vgd_min = $&vgd_min"
 echo "active_rf_in_peak_v = $&rf_in_peak"
 
-set mode = powerdown
 alterparam pd_level = 1
 reset
 tran 0.1n $&tstop 0 50p
-source $ROOT/benches/overstress_check.ctl
+* follower MDP: drain VDDA, gate GP, source INP, body VSS
+let vgs = v(xdet.gp) - v(inp)
+let vgd = v(xdet.gp) - v(vdda)
+let follower_vgs = vecmax(abs(vgs)) / thick_vgs
+let follower_vgd = vecmax(abs(vgd)) / thick_vgs
+let follower_vgb = vecmax(abs(v(xdet.gp))) / thick_vgs
+let follower_vds = vecmax(abs(v(vdda) - v(inp))) / thick_vds
+let follower_vbs = vecmax(-1*v(inp))
+let gate_min = vecmin(v(xdet.gp))
+let gate_max = vecmax(v(xdet.gp))
+let vgd_min = vecmin(vgd)
+let vgs_min = vecmin(vgs)
+let inp_max = vecmax(v(inp))
+let rf_in_peak = vecmax(v(rf_in))
+echo "overstress powerdown: gate $&gate_min to $&gate_max V, VGD down to $&vgd_min V, VGS down to $&vgs_min V"
+echo "overstress powerdown: INP up to $&inp_max V, RF_IN $&rf_in_peak V peak, follower VBS up to $&follower_vbs V"
+
+* replica MDN
+let replica_vgs = vecmax(abs(v(xdet.gn) - v(inn))) / thick_vgs
+let replica_vgd = vecmax(abs(v(xdet.gn) - v(vdda))) / thick_vgs
+let replica_vds = vecmax(abs(v(vdda) - v(inn))) / thick_vds
+
+* sinks MSP and MSN: drain INP or INN, gate VBN, source and body VSS
+let sink_vds = vecmax(abs(v(inp))) / thin_vds
+let sink_vgd = vecmax(abs(v(vbn) - v(inp))) / thin_vgs
+let sink_vgs = vecmax(abs(v(vbn))) / thin_vgs
+let replica_sink_vds = vecmax(abs(v(inn))) / thin_vds
+
+* coupling and filter capacitors, gate bias resistors
+let coupling_cap = vecmax(abs(v(rf_in) - v(xdet.gp))) / passive_v
+let filter_cap = vecmax(abs(v(inp))) / passive_v
+let bias_res1 = vecmax(abs(v(vb) - v(xdet.rp))) / passive_v
+let bias_res2 = vecmax(abs(v(xdet.rp) - v(xdet.gp))) / passive_v
+
+echo "overstress powerdown: follower VGS $&follower_vgs VGD $&follower_vgd VGB $&follower_vgb VDS $&follower_vds"
+echo "overstress powerdown: replica VGS $&replica_vgs VGD $&replica_vgd VDS $&replica_vds"
+echo "overstress powerdown: sink VDS $&sink_vds VGD $&sink_vgd VGS $&sink_vgs, replica sink VDS $&replica_sink_vds"
+echo "overstress powerdown: coupling cap $&coupling_cap, filter cap $&filter_cap, bias resistors $&bias_res1 $&bias_res2"
+
+compose fractions values $&follower_vgs $&follower_vgd $&follower_vgb $&follower_vds $&replica_vgs $&replica_vgd $&replica_vds $&sink_vds $&sink_vgd $&sink_vgs $&replica_sink_vds $&coupling_cap $&filter_cap $&bias_res1 $&bias_res2
+let worst_fraction = vecmax(fractions)
+if follower_vbs gt 0.01
+  echo "overstress powerdown: follower source below its body"
+  quit 1
+end
 echo "powerdown_worst_fraction = $&worst_fraction"
 echo "powerdown_follower_vgd_min = $&vgd_min"
 echo "powerdown_rf_in_peak_v = $&rf_in_peak"

@@ -28,7 +28,7 @@ Vhigh high 0 {vdd}
 Xdac_real 0 vbn outp outn 0 0 0 0 0 high
 + high high high high high 0 high 0 trim_dac
 
-* detector with its 28 VBN units and the VB gate loads, idle match on RF_IN
+* detector with its 96 VBN units and the VB gate loads, idle match on RF_IN
 Xdetector vdda 0 rfin vb vbn inp inn envelope_detector
 Cpreamp_p inp 0 1p
 Cpreamp_n inn 0 1p

@@ -24,8 +24,16 @@ mkdir -p "$out"
 tag=$bench
 edits=()
 passthrough=()
-for arg in "$@"; do
-  if [[ $arg =~ ^([a-z_][a-z0-9_]*)=(.+)$ ]]; then
+while [ $# -gt 0 ]; do
+  arg=$1
+  shift
+  if [[ $arg == --* ]]; then
+    passthrough+=("$arg")
+    if [[ $arg != *=* ]] && [ $# -gt 0 ]; then
+      passthrough+=("$1")
+      shift
+    fi
+  elif [[ $arg =~ ^([a-z_][a-z0-9_]*)=(.+)$ ]]; then
     name=${BASH_REMATCH[1]}
     value=${BASH_REMATCH[2]}
     grep -q "^\.param $name = " "$source_deck" \
@@ -33,7 +41,8 @@ for arg in "$@"; do
     edits+=(-e "s/^\.param $name = .*/.param $name = $value/")
     tag=${tag}_${name}${value}
   else
-    passthrough+=("$arg")
+    echo "outside_ci: unknown argument $arg" >&2
+    exit 2
   fi
 done
 tag=$(echo "$tag" | tr -c 'A-Za-z0-9_\n' '_')
