@@ -97,8 +97,8 @@ while k le kend
     end
   end
   let got = bit gt vh
-  if tedge gt tpulse + 1u
-    if tedge lt tend
+  if tedge gt tpulse
+    if tedge le tend + 1u
       let ones_in_pulse = ones_in_pulse + got
     end
   end
@@ -115,7 +115,8 @@ while k le kend
   let k = k + 1
 end
 
-* A pulse that never read 1 means the carrier did not arrive, so nothing is judged.
+* No 1 from the carrier's start to 1 us after its end means the carrier did not arrive,
+* so nothing is judged.
 if ones_in_pulse lt 1
   echo "recovery: the pulse was never decided 1"
   quit 1
