@@ -153,8 +153,8 @@ C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R2D W=0.35 L=360 model=res_hi
 C {devices/lab_pin.sym} 620 450 0 1 {name=l48 lab=NS3}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l50 lab=VSS}
-T {1.44 MOhm, 7.6 times the core resistor, puts NS at 0.36 V (PTAT). The detector runs its follower at about} 660 300 0 0 0.2 0.2 {}
-T {2.8 times this current, so its outputs sit near 0.28 V} 660 320 0 0 0.2 0.2 {}
+T {1.44 MOhm, 7.6 times the core resistor, puts NS at 0.35 V (PTAT). The detector runs its follower at about} 660 300 0 0 0.2 0.2 {}
+T {5 times this current, so its outputs sit near 0.28 V} 660 320 0 0 0.2 0.2 {}
 T {start-up} -740 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=MS4 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l13 lab=INP}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=VSS}
-T {48 units of 1.5/2 on VBN, about 0.7 uA. The follower is off when a carrier stops, so this sink alone} 60 120 0 0 0.2 0.2 {}
-T {discharges the 2 pF output: 0.35 V in 1.1 us at slow_cold. L=2 keeps the VBN line lighter than 1.5/6 units} 60 140 0 0 0.2 0.2 {}
+T {48 units of 1.5/2 on VBN, about 1.2 uA. The follower is off when a carrier stops, so this sink alone} 60 120 0 0 0.2 0.2 {}
+T {discharges the 2 pF output: 0.35 V back within 0.5 mV in 1.1 us at slow_cold. L=2 keeps VBN lighter than 1.5/6 units} 60 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=CFP model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l17 lab=INP}
 C {devices/lab_pin.sym} 200 110 0 0 {name=l18 lab=VSS}
