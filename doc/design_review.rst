@@ -88,9 +88,13 @@ now. Where the cover is not built yet, the item is on the pending list in
        1 fF coupling from a latch output to a comparator input moves the source node by
        about 1.6 mV.
      - serious
-     - A configuration of kind analog for the drawn comparator blocks, with DRC, LVS and
-       the step and kickback rows on the extracted netlist.
-     - Not built yet (layouts of preamp, sampler, latch and trim_dac are pending).
+     - The preamplifier, trim DAC, sampler and latch are drawn, each with a
+       configuration of kind analog (DRC, LVS, extraction and one row on the block), and
+       the macro's configuration simulates their extracted netlists.
+     - The step and kickback rows in the whole sign-off run, on the extracted blocks at
+       every corner. The planted layout faults of the sampler (a mirror stub left out,
+       caught by its hold error) and the latch (dummy gates on X1 and X2, caught by
+       LVS).
    * - 10
      - No bench made the wake-up search trim a real offset. If the DAC gate line is still
        charging when the search runs, the trip point ends several mV off later.
@@ -160,3 +164,30 @@ now. Where the cover is not built yet, the item is on the pending list in
        circuit fault aims at the kickback row.
      - The whole run's report gives each check's seconds; the closing note of each
        landing lists them.
+   * - 17
+     - When a carrier stops, the follower turns off and only its 200 nA sink discharges
+       about 2 pF, at 0.1 V/us. A -21 dBm pulse kept DOUT at 1 for 5 us after it ended.
+     - serious
+     - A sink of about 1.2 uA (48 units of 1.5/2). The detector alone is back within
+       0.5 mV of idle 0.73, 1.09 and 0.44 us after a -20 dBm pulse at typical,
+       slow_cold and fast_hot.
+     - The recovery bench: the whole macro, a 3 us pulse at -20 dBm, and every decision
+       from 2 us after the carrier ends must be 0. It takes more than 30 minutes a
+       corner, so it runs outside CI (see the crossings record).
+   * - 18
+     - At -10 dBm the Q 10 match gives about 2 V peak at RF_IN, which takes the 1.8 V
+       follower's gate-drain voltage to -3.1 V active and -3.8 V in power-down.
+     - serious
+     - Thick-oxide follower, replica and VB copy (nfet_g5v0d10v5 10/2). The absolute
+       maximum RF input is -10 dBm, where the worst device is the 1.8 V sink at 0.83 of
+       its rating. The cost is about 1.9 dB of sensitivity.
+     - The overstress deck at -10 dBm and VDDA 1.9 V, active and in power-down, run
+       outside CI.
+   * - 19
+     - In the drawn DAC each bit net carries 33 to 68 fF of wiring, and that load moves
+       to whichever output the bit's switch selects, so at code 63 OUTP carries about
+       300 fF more than OUTN.
+     - minor
+     - None. Every bit has the same track and bus length, and each unit's middle is
+       unwired.
+     - The kickback and step benches on the extracted blocks.

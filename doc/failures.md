@@ -64,6 +64,34 @@ run that showed it is named where it matters.
   at 0.200 mV. Keeping the input device out of triode (a cascode, or a clamp on the
   output swing) would be the next step.
 
+- **A strong carrier held DOUT at 1 for 5 us after it ended.** When the carrier stops the
+  follower turns off, and only its 200 nA sink discharged the 2 pF at the detector's
+  output, at 0.1 V/us. In a run of the detector and bias alone at typical, a -20 dBm
+  pulse took 5.7 us to come back within 0.5 mV. Fix: a sink of 48 units of 1.5/2, about
+  1.2 uA. The same run then gave 0.73, 1.09 and 0.44 us at typical, slow_cold and
+  fast_hot.
+- **The 1.8 V follower was overstressed, even in power-down.** With VB at 0 V and the
+  drain at VDDA 1.9 V, a carrier takes the gate-drain voltage past the 1.95 V range of
+  the 1.8 V NMOS, and at -10 dBm it reaches -3.7 V. Fix: nfet_g5v0d10v5 10/2 for the
+  follower, the replica and the VB copy. This costs about 1.9 dB of sensitivity and
+  raises the pair's offset sigma from 1.3 to 2.2 mV.
+- **The first drawn latch decided +-1 mV wrong at every corner.** Unequal couplings of
+  about 0.1 fF onto the inputs of the DN and DP buffers (from LCLK and from the buffers'
+  own outputs) outweighed a 1 mV input after the preamplifier. Fix: the buffer channel is
+  mirrored, with shields either side; the two signs now decide in 6.10 and 6.08 ns at
+  typical.
+
+## Layout
+
+- **A layout script painted over an old layout.** Magic's `load NAME -force` read the
+  `.mag` that an earlier run had saved, so after a pitch change the trim DAC showed 3311
+  DRC errors. Fix: the scripts delete any old `.mag` before loading and never save one.
+- **Units too far from a substrate tap.** The first trim DAC array had taps only around
+  its edge, so middle units sat 23 um from one, against the 15 um of LU.2. Fix: a tie
+  strip runs under every column's VSS strip (the column pitch went from 13.4 to 14.4 um).
+  The preamplifier's 44 um tail row broke LU.3 the same way and now has a tap strip along
+  it.
+
 ## Benches and measurements
 
 - The control language took `let got = bit > vh` as a redirection to a file named `vh`,
@@ -83,3 +111,10 @@ run that showed it is named where it matters.
   READY never rises. Every signoff run uses reltol=1e-4, which the generated netlist's
   header states.
 - A save list stopped `.noise` with "no data saved". The noise deck saves everything.
+- A broken stand-in circuit still converged: ngspice solved both a voltage-source loop
+  and a floating current source without error. The no-operating-point cases of the block
+  benches now use a current that is not a number.
+- A `source`d control file needs its own title line and `.control` block, or its lines
+  are read as netlist. The overstress checks are inline in the deck for that reason.
+- `max()` in the control language is not the maximum of a vector. The decks use `vecmax`
+  and `vecmin`.
