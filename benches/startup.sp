@@ -1,6 +1,6 @@
 * tavwake-slicer bias start-up: power-down release and a 20 us supply ramp
 
-.param tramp=20u tpdon=50u trelease=60u tstop=90u tedge=2n
+.param tramp=20u tpdon=50u trelease=60u tstop=120u tedge=2n lag_search=22u
 
 * supplies and the power-down request from the logic domain
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -38,13 +38,14 @@ Cmatch rfin 0 325f
 
 * Gear integration, because trapezoidal ringing shows up in the sensed currents
 .option method=gear
-.csparam tramp={tramp} tpdon={tpdon} trelease={trelease} tstop={tstop}
+.csparam tramp={tramp} tpdon={tpdon} trelease={trelease} tstop={tstop} lag_search={lag_search}
 
 .control
 set num_threads=1
-save i(vtail) i(vdac)
-tran 10n 90u 0 50n
+save i(vtail) i(vdac) v(inp) v(inn)
+tran 10n 120u 0 50n
 
 source $ROOT/benches/startup_figures.ctl
+source $ROOT/benches/detector_lag.ctl
 .endc
 .end

@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l30 lab=VSS}
 T {72 copies of the 1.5/6 unit at 14 nA. The DAC outputs collapse under a 300 mV input and kick this line, so it runs at 1 uA to recover within a clock. The copies share one mismatch draw, which only scales the DAC step} 340 40 0 0 0.2 0.2 {}
 T {VB generator} 560 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP4 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP4 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l31 lab=VDDA}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l32 lab=VBP}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l33 lab=VB}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l34 lab=VDDA}
-T {one unit, 250 nA} 640 -250 0 0 0.2 0.2 {}
+T {four units, 1 uA, so VB settles in a few us into the detector's gate feeds} 640 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MN4 L=2 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -137,24 +137,24 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l36 lab=VB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l37 lab=NS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l38 lab=VSS}
 T {copy of the detector follower, so its source tracks NS} 640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=R2A W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 120 0 0 {name=R2A W=0.35 L=72.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 90 0 1 {name=l39 lab=NS}
 C {devices/lab_pin.sym} 620 150 0 1 {name=l40 lab=NS1}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 240 0 0 {name=R2B W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 240 0 0 {name=R2B W=0.35 L=72.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l42 lab=NS1}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l43 lab=NS2}
 C {devices/lab_pin.sym} 600 240 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 360 0 0 {name=R2C W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 360 0 0 {name=R2C W=0.35 L=72.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l45 lab=NS2}
 C {devices/lab_pin.sym} 620 390 0 1 {name=l46 lab=NS3}
 C {devices/lab_pin.sym} 600 360 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R2D W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R2D W=0.35 L=72.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 450 0 1 {name=l48 lab=NS3}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l50 lab=VSS}
-T {1.44 MOhm, 7.6 times the core resistor, puts NS at 0.35 V (PTAT). The detector runs its follower at about} 660 300 0 0 0.2 0.2 {}
-T {5 times this current, so its outputs sit near 0.28 V} 660 320 0 0 0.2 0.2 {}
+T {290 kOhm, 1.5 times the core resistor, puts NS at 0.29 V (PTAT). The detector runs its follower at about} 660 300 0 0 0.2 0.2 {}
+T {1.2 times this current, so its outputs sit near 0.28 V} 660 320 0 0 0.2 0.2 {}
 T {start-up} -740 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -200 0 0 {name=MS4 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
