@@ -5,8 +5,9 @@ receiver. It takes the carrier from an off-chip L match of Q 10 and returns a sl
 bit at 100 kb/s on a 1 MHz sample clock. A power-down pin stops every current path, and
 after each power-down the macro calibrates its own offset before it raises READY.
 
-An NMOS source follower in weak inversion rectifies the carrier into a DC step, and an
-identical replica with no RF sets the reference. A resistively loaded PMOS preamplifier
+A thick-oxide NMOS source follower in weak inversion rectifies the carrier into a DC
+step, and an identical replica with no RF sets the reference. Each has a sink of about
+1.2 uA, so its output falls back from a strong envelope within about a microsecond. A resistively loaded PMOS preamplifier
 amplifies the difference by about 8, a 6-bit current DAC in its loads trims the offset,
 and a dynamic latch decides on each rising clock edge. Sampling switches sit between the
 preamplifier and the latch. They open before the latch fires, and once the latch has
@@ -43,7 +44,16 @@ Transactions on Circuits and Systems II, July 2006), Section III-C.
 
 The macro calibrates only after a power-down, and the trim step follows n kT/q. PD must
 therefore be pulsed, with the RF input idle, before the temperature moves 10 C from the
-last calibration.
+last calibration. A code found at 0 C against +7.6 mV of offset leaves 0.28 mV at 10 C
+(drift bench, slow_cold, outside CI), which still fits the 1 mV limit with the
+calibration's own half step.
+
+Data is promised from -40 dBm up to -20 dBm of available power at the match input.
+After a carrier of up to -20 dBm ends, DOUT is valid again from 2 us on. The absolute
+maximum RF input is -10 dBm through the Q 10 match (about 2 V peak at RF_IN). At VDDA
+1.9 V every detector device then stays within the kit's operating voltages, active and in
+power-down (overstress deck, run outside CI), and the detector is back within 0.5 mV of
+idle 2.1 us after such a carrier (detector and bias alone, typical).
 
 ## Results
 
@@ -81,8 +91,8 @@ budgeted.
 ## Tools
 
 The project needs the tools of this machine kind: ngspice 45 with XSPICE and d_cosim,
-xschem, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. `signoff run` judges every row of the specification and ends
+xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification and ends
 with a verdict line. Only SIGNOFF PASS on its last line is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list in `signoff/pending`.
 
@@ -93,9 +103,32 @@ On a fresh machine two commands do all the set-up and runs:
 | Command | What it does |
 |---|---|
 | `make bench-receive` | builds the netlists and the logic, then runs the main bench (whole macro, wake-up, calibration and a -40 dBm pulse) at the typical corner |
-| `make test` | builds everything, runs the project's own tests and the whole `signoff run signoff/slicer.toml`, and prints the pending list |
+| `make test` | builds everything, runs the project's own tests, the whole `signoff run` of the macro and of each drawn block, and prints the pending list |
 
-`make bench-NAME CORNER=slow_cold` runs any other bench at one corner.
+`make bench-NAME CORNER=slow_cold` runs any other bench at one corner. The records that
+are too long for CI (the recovery case, the drift case and the crossings of the supply,
+temperature and passive ranges) run from `crossings/crossings.toml`, for example
+`signoff sim crossings/crossings.toml recovery --corner slow_cold`, and are kept in
+`doc/crossings.md`.
+
+## Layout
+
+The preamplifier, trim DAC, sampler and latch are drawn by one short Magic Tcl script
+each in `layout/`, and `make layout` writes their GDS into `build/layout/`. The
+preamplifier's input pair is in common centroid with dummies and its loads are
+interdigitated. The DAC's units form one common-centroid array inside a dummy ring. The
+sampling switches and their dummies are mirrored about the sampler's axis with the
+equaliser on it, and the latch's pairs are mirrored with dummies. Each block has its own
+configuration of kind analog (`signoff/NAME.toml`) with DRC, LVS, extraction and one row
+on the block alone, and the macro's configuration simulates the four extracted netlists
+(capacitance only). `scripts/layout_png.py` draws the pictures below from the GDS.
+
+| Block | Row on the block alone | Picture |
+|---|---|---|
+| preamp | differential gain, at least 6 | `doc/layout_preamp.png` |
+| trim_dac | each bit within 0.1 LSB of its binary weight | `doc/layout_trim_dac.png` |
+| sampler | error added to 8 mV when the switches open, within 0.8 mV | `doc/layout_sampler.png` |
+| latch | LCLK to DECIDED at 1 mV, at most 20 ns | `doc/layout_latch.png` |
 
 ## Layout of the repository
 
@@ -103,9 +136,12 @@ On a fresh machine two commands do all the set-up and runs:
 |---|---|
 | `xschem/` | leaf cells (bias, envelope_detector, preamp, trim_dac, sampler, latch, level_shifter) |
 | `spice/` | hand-written levels above them (comparator, crossings, tavwake_slicer) |
+| `layout/` | Magic Tcl scripts of the drawn blocks (preamp, trim_dac, sampler, latch) |
 | `rtl/` | trim_search in SystemVerilog and its build |
 | `tb/` | the trim_search testbench |
 | `benches/` | ngspice decks, one for each figure of the specification |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the pending list |
+| `crossings/` | the configuration for records outside CI |
+| `scripts/` | generators (trim_dac schematic, logic netlist) and the layout pictures |
 | `tests/` | the project's own tests; `tests/cases/` holds their inputs |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, the crossings record and the layout pictures |
