@@ -89,7 +89,10 @@ xlogic clk pd dout thr0 thr1 trim0 trim1 trim2 trim3 trim4 trim5 search ready vc
 .control
 set num_threads=1
 save v(dout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 2n 216u
+* A 20 ns print step leaves the maximum step at 20 ns between clock edges, where the
+* edges and the input steps are breakpoints anyway. Over the first 40 us at typical it
+* took 27% less CPU than 2 ns.
+tran 20n 216u
 
 let vh = vccd/2
 let tready = -1
