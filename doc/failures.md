@@ -80,6 +80,14 @@ run that showed it is named where it matters.
   own outputs) outweighed a 1 mV input after the preamplifier. Fix: the buffer channel is
   mirrored, with shields either side; the two signs now decide in 6.10 and 6.08 ns at
   typical.
+- **The detector's common mode was still 45 mV low when the search started.** VB came
+  from a 250 nA diode over 1.44 MOhm, about 2 MOhm of source resistance into the two gate
+  feeds, so it settled with a time constant near 6 us. In the startup bench at
+  slow_cold the detector's common mode was 211 mV at the first search decision and 257 mV
+  at the end of the run, so the search calibrated at another common mode than the data
+  saw. INP and INN moved together within 0.05 uV. Fix: the VB branch runs at 1 uA into
+  290 kOhm, and the same bench now prints a lag of 0.006 mV at slow_cold (0.0003 mV at
+  typical).
 
 ## Layout
 
