@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Bench measurements against stand-in circuits with known answers
 #
-# Each case in tests/cases/measure_*.spice names its bench and the figures it must give
+# Each case (tests/cases/measure_*.spice for the macro's benches, blocks_*.sp,
+# dac_weights_*.spice and preamp_gain_*.spice for the drawn blocks' own benches) names
+# its bench and the figures it must give
 # ("* expect: NAME = VALUE TOLERANCE"), or "* expect: missing NAME" for a figure that a
 # broken input must not produce. The bench deck is run as it is, with its own circuit includes
 # replaced by the case, so the control-language measurement under test is the product's.
@@ -15,8 +17,9 @@ failed=0
 missed=0
 misses=$(grep -v '^#' tests/known_misses 2>/dev/null | awk '{print $1}')
 
-for case in tests/cases/measure_*.spice; do
-  name=$(basename "$case" .spice)
+for case in tests/cases/measure_*.spice tests/cases/blocks_*.sp tests/cases/dac_weights_*.spice \
+    tests/cases/preamp_gain_*.spice; do
+  name=$(basename "${case%.*}")
   bench=$(sed -n 's/^\* bench: *//p' "$case")
   if [ -z "$bench" ] || [ ! -f "benches/$bench.sp" ]; then
     echo "FAIL $name: no bench named"
@@ -43,7 +46,7 @@ for case in tests/cases/measure_*.spice; do
     elif ! awk -v g="$got" -v v="$value" -v t="$tol" 'BEGIN { d = g - v; if (d < 0) d = -d; exit !(d <= t) }'; then
       ok=0; echo "  $name: $figure = $got, expected $value +- $tol"
     fi
-  done < <(grep '^\* expect: [a-z_]* = ' "$case")
+  done < <(grep '^\* expect: [a-z_0-9]* = ' "$case")
   while read -r _ _ _ figure; do
     if grep -q "^$figure = " "$out/$name.log"; then
       ok=0; echo "  $name: $figure printed for a broken input"

@@ -23,6 +23,10 @@ rbp VBP VSS 1meg
 rbn VBN VSS 1meg
 rb VB VSS 1meg
 .ends
+.subckt envelope_detector VDDA VSS RF_IN VB VBN INP INN
+vp INP VSS 0.28
+vn INN VSS 0.28
+.ends
 .subckt comparator VDDA VSS INP INN VBP VBN CLK PD T0 T1 T2 T3 T4 T5 T0B T1B T2B T3B T4B T5B SEARCH SEARCHB DOUT_A DECIDED
 bcode code VSS v = (v(T0) > 0.9) + 2*(v(T1) > 0.9) + 4*(v(T2) > 0.9) + 8*(v(T3) > 0.9) + 16*(v(T4) > 0.9) + 32*(v(T5) > 0.9)
 btrip trip VSS v = 1m*({offset_mv} + 0.5*(v(code) - 32) + 0.25 - 0.25*(v(SEARCH) > 0.9))
