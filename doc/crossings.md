@@ -21,6 +21,8 @@ Each run below is `signoff sim crossings/crossings.toml BENCH --corner CROSSING
 |---|---|---|---|---|
 | fast_hot_low_vdda | kickback | kickback.peak_mv | at most 1.0 mV | 0.476 mV, no wrong decision |
 | slow_cold_high_vdda | kickback | kickback.peak_mv | at most 1.0 mV | 0.062 mV, no wrong decision |
+| fast_passives_high | kickback | kickback.peak_mv | at most 1.0 mV | 0.374 mV, no wrong decision |
+| slow_passives_low | kickback | kickback.peak_mv | at most 1.0 mV | 0.080 mV, no wrong decision |
 | fast_hot_low_vdda | startup | startup.settle_us | at most 10 us | 1.14 us (detector common mode settled at the search, 0 mV still to come) |
 | slow_cold_high_vdda | startup | startup.settle_us | at most 10 us | 1.50 us (0.004 mV to come) |
 | fast_passives_high | startup | startup.settle_us | at most 10 us | 1.60 us (0.010 mV to come) |
@@ -45,7 +47,6 @@ Each run below is `signoff sim crossings/crossings.toml BENCH --corner CROSSING
 | slow_cold_high_vdda | latch_decide | latch.decide_ns | at most 20 ns | 6.02 ns |
 | fast_passives_high | latch_decide | latch.decide_ns | at most 20 ns | 4.43 ns |
 | slow_passives_low | latch_decide | latch.decide_ns | at most 20 ns | 10.78 ns |
-CROSSING_ROWS
 
 ## Offset against the trim range
 
@@ -57,9 +58,12 @@ side of the null.
 
 | Corner | Samples | Raw offset, mean and sigma | Raw, worst of mean +- 3 sigma | Step | Trim range | Calibrated, worst of mean +- 3 sigma | Codes |
 |---|---|---|---|---|---|---|---|
-OFFSET_ROWS
+| typical | 30 (the CI run) | +0.48 mV, 3.02 mV | +9.5 mV | 0.456 mV | +-14.4 mV | +0.39 mV | 18 to 45 |
+| slow_cold | 18 of 30 | +0.26 mV, 3.19 mV | +9.8 mV | 0.415 mV | +-13.1 mV | +0.38 mV | 22 to 48 |
+| fast_hot | not run | | | | | | |
 
-No sample saturated the search at code 0 or 63.
+No sample saturated the search at code 0 or 63. The slow_cold run was stopped after 18
+samples to free the machine, and the fast_hot samples are not run yet.
 
 ## Drift after calibration
 
@@ -67,7 +71,9 @@ No sample saturated the search at code 0 or 63.
 trip point with that code at 0 C and at 10 C (`signoff sim crossings/crossings.toml drift
 --corner slow_cold`).
 
-DRIFT_ROW
+| Corner | Code found at 0 C | Trip point at 0 C | Trip point at 10 C |
+|---|---|---|---|
+| slow_cold | 50 | +0.034 mV | +0.308 mV |
 
 The 0.27 mV of drift over 10 C matches 7.6 mV x 10/273, because the step follows
 absolute temperature and the offset does not. With the calibration's own half step this
@@ -80,7 +86,14 @@ With mismatch off, a known input offset from 0 to 0.6 mV in 0.1 mV steps was app
 through the offset bench's `input_offset` parameter (`signoff sim signoff/slicer.toml
 offset --corner typical --samples 0 --at input_offset=0,0.1m,0.2m,0.3m,0.4m,0.5m,0.6m`).
 
-RESIDUAL_ROW
+| Input offset | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 mV |
+|---|---|---|---|---|---|---|---|
+| Trim code | 31 | 32 | 32 | 32 | 32 | 33 | 33 |
+| Residual | -0.25 | +0.14 | +0.04 | -0.05 | -0.15 | +0.19 | +0.08 mV |
+
+The residual stays within +-0.25 mV, half of a step of about 0.44 mV. This sweep ran
+on the tree before the thick-oxide detector and the drawn blocks, and is not repeated
+yet.
 
 ## Strong carriers
 
@@ -90,7 +103,11 @@ that is not 0. It takes more than 30 minutes a corner, so it runs here
 (`signoff sim crossings/crossings.toml recovery --corner typical,slow_cold,fast_hot`)
 rather than in CI.
 
-RECOVERY_ROWS
+The runs at all three corners were stopped after 56 CPU minutes each without finishing,
+so the whole macro has no recovery figure yet. Runs of the detector and bias alone, with
+1 pF standing in for each preamplifier input, came back within 0.5 mV of idle 0.73, 1.09
+and 0.44 us after the -20 dBm pulse at typical, slow_cold and fast_hot, well inside the
+2 us the bench allows.
 
 The overstress deck (`benches/overstress.sp`, run with `scripts/outside_ci.sh overstress
 typical --at vdd=1.9`) drives -10 dBm through the match into the detector, loaded by the
