@@ -57,36 +57,40 @@ idle 2.1 us after such a carrier (detector and bias alone, typical).
 
 ## Results
 
-Every figure below is from the schematic (each leaf cell's xschem netlist with estimated
-wire loads, no layout yet), made by the whole `signoff run signoff/slicer.toml` of
-2026-12-25 on this tree, which ended SIGNOFF OPEN. Where a row is held at one corner
-only, the other columns are empty.
+The figures below come from three kinds of run, and the last column names the run. "CI
+run" is `bash .ci/run` on a clean clone of this tree's parent at 13:00 on 2026-12-25,
+on a machine that other simulations kept loaded. In that run the step and receive benches
+stopped at their former time-outs of 60 and 45 minutes, and the active bench had not
+ended when these figures were taken, so those rows come from the single runs named. "Ext"
+means the preamplifier, trim DAC, sampler and latch were simulated from their extracted
+layouts (capacitance only). The detector, bias and level shifters are schematics
+everywhere. Where a row is held at one corner only, the other columns are empty.
 
-| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| function_typical | receive.errors | 0 bits | 0 | | | met |
-| carrier | receive.errors | 0 bits | 0 | 0 | 0 | met |
-| wakeup | receive.wake_us | at most 50 us | 29.3 | 29.3 | 29.3 | met |
-| step | step.errors | 0 decisions | 0 | 0 | 0 | met on the schematic; extraction pending |
-| kickback | kickback.peak_mv | at most 1.0 mV | 0.035 | 0.024 | 0.379 | met on the schematic; extraction pending |
-| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | -0.68 (mean -0.03, sigma 0.22) | | | met |
-| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma of 30 samples | printed | -11.6 (mean -0.17, sigma 3.8) | | | printed |
-| noise | noise.input_mv_rms, estimate from .noise | at most 0.15 mV rms (stretch) | 0.069 | | | met |
-| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.20 | 0.17 | 0.43 | met |
-| logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.37 | 0.90 to 1.32 | 3.11 to 4.16 | printed |
-| active | active.idd_ua | at most 20 uA | 6.69 | | | met |
-| startup | startup.settle_us | at most 10 us | 1.29 | 1.44 | 1.16 | met |
-| model_agreement | model.rf_1mv_error_db | within +-1 dB | | | | pending, no model yet |
-| model_pattern | model.pattern_errors | 0 bits (stretch) | | | | pending, no model yet |
+| function_typical, carrier | receive.errors | 0 bits | 0 | | | receive at typical with the thick-oxide detector, every block a schematic, before the VB change; the other corners are not run on this tree |
+| wakeup | receive.wake_us | at most 50 us | 29.3 | | | the same receive run |
+| step | step.errors | 0 decisions | 0 | | | step at typical, ext; slow_cold and fast_hot not finished on this tree |
+| kickback | kickback.peak_mv | at most 1.0 mV | 0.083 | 0.054 | 0.535 | CI run, ext |
+| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | +0.39 (mean +0.03, sigma 0.12) | | | CI run, ext, detector as the source |
+| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma | printed | +9.5 (mean +0.48, sigma 3.02) | | | CI run, ext |
+| noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.151 (comparator 0.125, detector 0.086) | | | CI run, ext; unmet |
+| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 1.25 | 0.19 | 86.1 | CI run, ext |
+| logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.37 | 0.90 to 1.32 | 3.11 to 4.16 | CI run |
+| active | active.idd_ua | at most 20 uA | | | | not finished in the CI run; the detector and bias now draw about 2 uA more than the first cut's 6.69 uA |
+| startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.20 | CI run |
+| model_agreement, model_pattern | model figures | | | | | pending, no model yet |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | | | | pending, no model yet |
 | flow_routing, flow_setup, flow_hold | flow figures | 0 violations, slack at least 0 | | | | pending, no flow yet |
 
-The receive bench prints 61.3 mV peak at RF_IN for -40 dBm at typical (60.9 mV at
-slow_cold and 61.5 mV at fast_hot). The untrimmed offset's 3 sigma of 11.6 mV sits inside
-the trim range of about +-16.7 mV at 27 C (a step of about 0.53 mV, inferred from the offset
-bench's trip points with matched devices in a run outside CI), but with less margin than
-the first hand numbers gave, because the latch and the load resistors add more than was
-budgeted.
+The drawn blocks' own rows, from the same CI run, all pass: the preamplifier's gain, the
+DAC's bit weights, the sampler's hold error and the latch's decision time, each with DRC
+clean and LVS matched. The planted faults are caught there as well (the sampler's missing
+mirror stub by its hold error, the latch's dummy gates by LVS). Power-down current at
+fast_hot rose from 0.43 nA in the first cut to 86 nA, still inside the limit, and the
+leak has not been traced yet. The untrimmed offset's 3 sigma of 9.5 mV sits inside the
+trim range of +-14.4 mV at typical (a step of 0.456 mV, from the slope of the trim code
+against the raw offset over the 30 samples).
 
 ## Tools
 
