@@ -58,8 +58,9 @@ idle 2.1 us after such a carrier (detector and bias alone, typical).
 ## Results
 
 The figures below come from three kinds of run, and the last column names the run. "CI
-run" is `bash .ci/run` on a clean clone of this tree's parent at 13:00 on 2026-12-25,
-on a machine that other simulations kept loaded. In that run the step and receive benches
+run" is `bash .ci/run` on a clean clone of commit 0e2af4c, started at 12:07 on
+2026-12-25 on a machine that other simulations kept loaded. That commit differs from
+this tree only in time-outs and documents. In that run the step and receive benches
 stopped at their former time-outs of 60 and 45 minutes, and the active bench had not
 ended when these figures were taken, so those rows come from the single runs named. "Ext"
 means the preamplifier, trim DAC, sampler and latch were simulated from their extracted

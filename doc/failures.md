@@ -61,7 +61,9 @@ run that showed it is named where it matters.
   the whole channel, not through the overlap that a neutralising dummy copies. A larger
   sampling capacitor therefore costs kickback in proportion, and the binding kickback row
   wins. The design keeps the first cut's sampled nodes, and the stretch row stays unmet
-  at 0.200 mV. Keeping the input device out of triode (a cascode, or a clamp on the
+  at 0.200 mV on schematics. With the drawn blocks extracted, the wiring on SP and SN
+  brings it to 0.151 mV (noise bench at typical in the clean-clone run), still just
+  above the row. Keeping the input device out of triode (a cascode, or a clamp on the
   output swing) would be the next step.
 
 - **A strong carrier held DOUT at 1 for 5 us after it ended.** When the carrier stops the
