@@ -162,8 +162,9 @@ now. Where the cover is not built yet, the item is on the pending list in
      - Benches are listed longest first. Each offset trial reads the first decision
        after its operating point (2.6 times faster, same trip points). The planted
        circuit fault aims at the kickback row.
-     - The whole run's report gives each check's seconds; the closing note of each
-       landing lists them.
+     - The whole run's report gives each check's seconds. On this machine the step and
+       receive benches alone need 30 to 45 CPU minutes a corner, so .ci/run still runs
+       well past 30 minutes, and the item stays on the pending list.
    * - 17
      - When a carrier stops, the follower turns off and only its 200 nA sink discharges
        about 2 pF, at 0.1 V/us. A -21 dBm pulse kept DOUT at 1 for 5 us after it ended.
