@@ -61,8 +61,8 @@ The figures below come from three kinds of run, and the last column names the ru
 run" is `bash .ci/run` on a clean clone of commit 0e2af4c, started at 12:07 on
 2026-12-25 on a machine that other simulations kept loaded. That commit differs from
 this tree only in time-outs and documents. In that run the step and receive benches
-stopped at their former time-outs of 60 and 45 minutes, and the active bench had not
-ended when these figures were taken, so those rows come from the single runs named. "Ext"
+stopped at their former time-outs of 60 and 45 minutes, so those rows come from the
+single runs named. "Ext"
 means the preamplifier, trim DAC, sampler and latch were simulated from their extracted
 layouts (capacitance only). The detector, bias and level shifters are schematics
 everywhere. Where a row is held at one corner only, the other columns are empty.
@@ -78,7 +78,7 @@ everywhere. Where a row is held at one corner only, the other columns are empty.
 | noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.151 (comparator 0.125, detector 0.086) | | | CI run, ext; unmet |
 | powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 1.25 | 0.19 | 86.1 | CI run, ext |
 | logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.37 | 0.90 to 1.32 | 3.11 to 4.16 | CI run |
-| active | active.idd_ua | at most 20 uA | | | | not finished in the CI run; the detector and bias now draw about 2 uA more than the first cut's 6.69 uA |
+| active | active.idd_ua | at most 20 uA | 9.63 | | | CI run, ext |
 | startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.20 | CI run |
 | model_agreement, model_pattern | model figures | | | | | pending, no model yet |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | | | | pending, no model yet |
