@@ -25,6 +25,7 @@ Each run below is `signoff sim crossings/crossings.toml BENCH --corner CROSSING
 | slow_passives_low | kickback | kickback.peak_mv | at most 1.0 mV | 0.080 mV, no wrong decision |
 | fast_hot_low_vdda | powerdown | powerdown.ivdda_na | at most 100 nA | 79.2 nA at VCCD 1.7 and 1.9 V (logic 3.1 and 4.2 nA) |
 | slow_cold_high_vdda | powerdown | powerdown.ivdda_na | at most 100 nA | 0.25 nA at VCCD 1.7 and 1.9 V (logic 0.9 and 1.3 nA) |
+| fast_passives_high | powerdown | powerdown.ivdda_na | at most 100 nA | 86.1 nA at VCCD 1.7 and 1.9 V |
 | fast_hot_low_vdda | startup | startup.settle_us | at most 10 us | 1.14 us (detector common mode settled at the search, 0 mV still to come) |
 | slow_cold_high_vdda | startup | startup.settle_us | at most 10 us | 1.50 us (0.004 mV to come) |
 | fast_passives_high | startup | startup.settle_us | at most 10 us | 1.60 us (0.010 mV to come) |
@@ -64,8 +65,8 @@ side of the null.
 | slow_cold | 18 of 30 | +0.26 mV, 3.19 mV | +9.8 mV | 0.415 mV | +-13.1 mV | +0.38 mV | 22 to 48 |
 | fast_hot | not run | | | | | | |
 
-The offset bench at the four crossings (one sample each) and the powerdown bench at the two
-passive crossings are not run yet.
+The offset bench at the four crossings (one sample each) and the powerdown bench at
+slow_passives_low are not run yet.
 
 No sample saturated the search at code 0 or 63. The slow_cold run was stopped after 18
 samples to free the machine, and the fast_hot samples are not run yet.
