@@ -47,3 +47,16 @@ ci:
 
 clean:
 	rm -rf build
+
+# Records through the model that CI does not run, written into doc/
+MODEL_PARAMS ?= model/slow_cold.params
+
+.PHONY: model-sweep model-long
+
+model-sweep:
+	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --levels -60:-44:1 --bits 1000 \
+	  --out doc/model_sweep.csv
+
+model-long:
+	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --levels -45:-45:1 --bits 20000 \
+	  --out doc/model_long.csv

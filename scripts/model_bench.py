@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Model bench: fit the real-number model at one corner and compare it with the transistors."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR_DECK = ROOT / "benches/model/detector.sp"
+PREAMP_DECK = ROOT / "benches/model/preamp.sp"
+MODEL_SOURCES = [ROOT / "model/tavwake_slicer_model.sv", ROOT / "rtl/trim_search.sv"]
+
+# The fit never uses a level near the 1 mV step that it is compared on (about -52 dBm).
+FIT_LEVELS_DBM = [-60.0, -45.0, -40.0]
+DYNAMICS_LEVEL_DBM = -45.0
+SLEW_LEVEL_DBM = -40.0
+TON_US = 0.5
+PULSE_US = 2.5
+TAIL_US = 1.2
+BRACKET_DB = 0.5
+WIDEN_STEPS = 4
+HALVINGS = 1
+SPICE_TIMEOUT_S = 1200
+DECIDE_NS = 20.0
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_figures(text, required):
+    """Figures printed as 'name = number'; every required name must be there and finite."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable figure line: {line.strip()}")
+    for name in required:
+        if name not in figures:
+            raise BenchError(f"no figure {name}")
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"figure {name} is not finite")
+    return figures
+
+
+def emf_of_dbm(dbm):
+    return math.sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def ln_bessel_i0(x):
+    if x < 20.0:
+        term = 1.0
+        total = 1.0
+        for k in range(1, 60):
+            term *= (x / 2.0) ** 2 / (k * k)
+            total += term
+        return math.log(total)
+    return x - 0.5 * math.log(2.0 * math.pi * x) + math.log(1.0 + 1.0 / (8.0 * x))
+
+
+def law_mv(amplitude, n, gain, vt):
+    return 1e3 * gain * vt * ln_bessel_i0(amplitude / (n * vt))
+
+
+def fit_law(amplitudes, steps_mv, vt):
+    """Detector slope factor n and gain by least squares on log(step); gain is closed-form for each n."""
+    if len(amplitudes) != len(steps_mv) or len(steps_mv) < 2:
+        raise BenchError("fit needs two or more levels")
+    if any(step <= 0 for step in steps_mv):
+        raise BenchError("fit needs positive steps")
+
+    def best_for(n):
+        logs = [math.log(s) - math.log(law_mv(a, n, 1.0, vt)) for a, s in zip(amplitudes, steps_mv)]
+        log_gain = sum(logs) / len(logs)
+        error = sum((x - log_gain) ** 2 for x in logs)
+        return error, math.exp(log_gain)
+
+    low, high = 0.5, 5.0
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(100):
+        first = high - ratio * (high - low)
+        second = low + ratio * (high - low)
+        if best_for(first)[0] < best_for(second)[0]:
+            high = second
+        else:
+            low = first
+    n = (low + high) / 2.0
+    _, gain = best_for(n)
+    if n < 0.55 or n > 4.95:
+        raise BenchError(f"slope factor {n:.3f} at the end of its search range")
+    residual_db = max(abs(20.0 * math.log10(law_mv(a, n, gain, vt) / s))
+                      for a, s in zip(amplitudes, steps_mv))
+    return n, gain, residual_db
+
+
+def fall_time(start_mv, slew_v_us, fall_ns):
+    """Time for the model's fall to reach 37% of start_mv (1 V/us is 1 mV/ns)."""
+    knee_mv = slew_v_us * fall_ns
+    level = 0.368 * start_mv
+    if start_mv <= knee_mv:
+        return fall_ns
+    if level >= knee_mv:
+        return (start_mv - level) / slew_v_us
+    return (start_mv - knee_mv) / slew_v_us + fall_ns * math.log(knee_mv / level)
+
+
+def fit_slew(start_mv, measured_ns, fall_ns):
+    """Sink-limited slew that gives the measured fall; 100 V/us when the fall is not limited."""
+    if measured_ns <= fall_ns * 1.02:
+        return 100.0
+    low, high = 1e-4, 100.0
+    if fall_time(start_mv, low, fall_ns) < measured_ns:
+        raise BenchError("fall slower than any slew in range")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if fall_time(start_mv, middle, fall_ns) > measured_ns:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def interpolate_level(low_dbm, low_mv, high_dbm, high_mv, target_mv=1.0):
+    """Level for target_mv, linear in dB of the step between two bracketing levels."""
+    if not (low_mv < target_mv <= high_mv) or low_dbm >= high_dbm:
+        raise BenchError("levels do not bracket the target step")
+    low_db = 20.0 * math.log10(low_mv)
+    high_db = 20.0 * math.log10(high_mv)
+    target_db = 20.0 * math.log10(target_mv)
+    return low_dbm + (high_dbm - low_dbm) * (target_db - low_db) / (high_db - low_db)
+
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.count = 0
+
+    def spice(self, tag, body, params, required):
+        self.count += 1
+        deck = self.folder / f"{self.count:02d}_{tag}.sp"
+        lines = [f"* model bench run {tag}",
+                 f".include {self.header}",
+                 f".include {self.netlist}"]
+        if params:
+            lines.append(".param " + " ".join(f"{k}={v}" for k, v in params.items()))
+            lines.append(".csparam " + " ".join(f"{k}={{{k}}}" for k in params))
+        lines += [f".include {body}", ".end", ""]
+        deck.write_text("\n".join(lines))
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                    capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck.name}: ngspice ran past {SPICE_TIMEOUT_S} s")
+        log = result.stdout + result.stderr
+        deck.with_suffix(".log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"{deck.name}: ngspice exited {result.returncode}")
+        return parse_figures(log, required)
+
+    def detector(self, dbm):
+        params = {"amp": f"{emf_of_dbm(dbm):.6e}", "ton": f"{TON_US}u", "tpulse": f"{PULSE_US}u",
+                  "tstop": f"{TON_US + PULSE_US + TAIL_US}u"}
+        figures = self.spice(f"detector_{-dbm:.3f}dbm", DETECTOR_DECK, params,
+                             ["step_mv", "rfin_mv", "rise_us", "fall_us"])
+        print(f"# transistors at {dbm:.3f} dBm: step {figures['step_mv']:.4f} mV, "
+              f"RF_IN {figures['rfin_mv']:.2f} mV", flush=True)
+        return figures
+
+    def icarus(self, tag, top, plusargs, required):
+        image = self.folder / f"{tag}.vvp"
+        sources = [str(ROOT / f"tb/{top}.sv")] + [str(p) for p in MODEL_SOURCES]
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)] + sources,
+                               capture_output=True, text=True)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog {top}: {build.stderr.strip()}")
+        result = subprocess.run(["vvp", "-n", str(image)] + plusargs, cwd=self.folder,
+                                capture_output=True, text=True, timeout=600)
+        log = result.stdout + result.stderr
+        (self.folder / f"{tag}.log").write_text(log)
+        if result.returncode != 0 or "FATAL" in log.upper():
+            raise BenchError(f"vvp {top} failed: {log.strip()[-300:]}")
+        return parse_figures(log, required)
+
+
+def write_params(path, values, corner):
+    lines = [f"# model parameters at {corner}, written by scripts/model_bench.py from its block runs"]
+    lines += [f"{name} {value:.6g}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    except (KeyError, ValueError) as error:
+        print(f"model bench: signoff environment incomplete ({error})")
+        return 1
+    runner = Runner(folder, header, netlist)
+    vt = BOLTZMANN_OVER_Q * (temperature + 273.15)
+
+    try:
+        # detector law at the fit levels
+        runs = {dbm: runner.detector(dbm) for dbm in FIT_LEVELS_DBM}
+        emfs = [emf_of_dbm(dbm) for dbm in FIT_LEVELS_DBM]
+        match_gain = sum(runs[dbm]["rfin_mv"] * 1e-3 / emf for dbm, emf in zip(FIT_LEVELS_DBM, emfs)) / len(emfs)
+        amplitudes = [match_gain * emf for emf in emfs]
+        n, gain, residual_db = fit_law(amplitudes, [runs[dbm]["step_mv"] for dbm in FIT_LEVELS_DBM], vt)
+
+        # rise and fall
+        rise_ns = runs[DYNAMICS_LEVEL_DBM]["rise_us"] * 1e3
+        fall_ns = runs[DYNAMICS_LEVEL_DBM]["fall_us"] * 1e3
+        slew = fit_slew(runs[SLEW_LEVEL_DBM]["step_mv"], runs[SLEW_LEVEL_DBM]["fall_us"] * 1e3, fall_ns)
+
+        # preamplifier, DAC and wake-up
+        preamp = runner.spice("preamp", PREAMP_DECK, {},
+                              ["gain", "offset_mv", "step_mv", "search_mv", "pole_ns", "noise_mv", "wake_ns"])
+
+        values = {
+            "temperature_c": temperature,
+            "match_gain": match_gain,
+            "detector_n": n,
+            "detector_gain": gain,
+            "rise_ns": rise_ns,
+            "fall_ns": fall_ns,
+            "fall_slew_v_us": slew,
+            "preamp_pole_ns": preamp["pole_ns"],
+            "offset_mv": preamp["offset_mv"],
+            "step_mv": preamp["step_mv"],
+            "noise_mv": preamp["noise_mv"],
+            "wake_ns": preamp["wake_ns"],
+            "decide_ns": DECIDE_NS,
+        }
+        params = folder / "model.params"
+        write_params(params, values, corner)
+
+        # the model's level for a 1 mV step
+        model = runner.icarus("level", "model_level_tb", [f"+model_params={params}"],
+                              ["rf_1mv_dbm", "rfin_40dbm_mv"])
+        model_dbm = model["rf_1mv_dbm"]
+
+        # the transistors' level, by bisection from a bracket around the model's
+        low, high = model_dbm - BRACKET_DB, model_dbm + BRACKET_DB
+        low_mv = runner.detector(low)["step_mv"]
+        for _ in range(WIDEN_STEPS):
+            if low_mv < 1.0:
+                break
+            low -= 2.0
+            low_mv = runner.detector(low)["step_mv"]
+        high_mv = runner.detector(high)["step_mv"]
+        for _ in range(WIDEN_STEPS):
+            if high_mv >= 1.0:
+                break
+            high += 2.0
+            high_mv = runner.detector(high)["step_mv"]
+        for _ in range(HALVINGS):
+            middle = (low + high) / 2.0
+            middle_mv = runner.detector(middle)["step_mv"]
+            if middle_mv < 1.0:
+                low, low_mv = middle, middle_mv
+            else:
+                high, high_mv = middle, middle_mv
+        transistor_dbm = interpolate_level(low, low_mv, high, high_mv)
+        nearest_fit_db = min(abs(transistor_dbm - dbm) for dbm in FIT_LEVELS_DBM)
+        if nearest_fit_db < 2.0:
+            raise BenchError(f"the compared level {transistor_dbm:.2f} dBm lies within 2 dB of a fit level")
+
+        # 8-bit pattern at -45 dBm, seeded noise
+        pattern = runner.icarus("pattern", "model_pattern_tb",
+                                [f"+model_params={params}", "+level_dbm=-45", "+model_seed=1"],
+                                ["pattern_errors", "pattern_decision_errors"])
+    except BenchError as error:
+        print(f"model bench: {error}")
+        return 1
+
+    for name, value in values.items():
+        print(f"param_{name} = {value:.6g}")
+    print(f"fit_residual_db = {residual_db:.4f}")
+    print(f"fit_distance_db = {nearest_fit_db:.3f}")
+    print(f"preamp_gain = {preamp['gain']:.4f}")
+    print(f"search_mv = {preamp['search_mv']:.4f}")
+    print(f"rfin_40dbm_mv = {model['rfin_40dbm_mv']:.3f}")
+    print(f"rf_1mv_model_dbm = {model_dbm:.4f}")
+    print(f"rf_1mv_transistor_dbm = {transistor_dbm:.4f}")
+    print(f"rf_1mv_bracket_db = {high - low:.4f}")
+    print(f"rf_1mv_error_db = {model_dbm - transistor_dbm:.4f}")
+    print(f"pattern_errors = {pattern['pattern_errors']:.0f}")
+    print(f"pattern_decision_errors = {pattern['pattern_decision_errors']:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
