@@ -54,9 +54,9 @@ MODEL_PARAMS ?= model/slow_cold.params
 .PHONY: model-sweep model-long
 
 model-sweep:
-	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --levels -60:-44:1 --bits 1000 \
+	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --levels=-60:-44:1 --bits 1000 \
 	  --out doc/model_sweep.csv
 
 model-long:
-	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --levels -45:-45:1 --bits 20000 \
+	python3 scripts/model_sweep.py --params $(MODEL_PARAMS) --levels=-45:-45:1 --bits 20000 \
 	  --out doc/model_long.csv
