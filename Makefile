@@ -11,7 +11,7 @@ BENCHES  := receive step kickback offset noise powerdown active startup
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic test ci clean $(BENCHES:%=bench-%)
+.PHONY: all netlists layout logic flow test ci clean $(BENCHES:%=bench-%)
 
 all: netlists logic layout
 
@@ -38,6 +38,10 @@ $(BENCHES:%=bench-%): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 include rtl/logic.mk
+
+# trim_search through the stock OpenROAD flow, into build/flow
+flow:
+	bash scripts/flow.sh
 
 test: all
 	bash tests/run

@@ -5,7 +5,6 @@ current_design trim_search
 # Clock
 create_clock -name clk -period 1000 [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
-set_clock_transition 2.0 [get_clocks clk]
 
 # Drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # trim_search through the stock OpenROAD flow; --figures DIR only reads reports already in DIR
 set -euo pipefail
+shopt -s inherit_errexit
 
 NUMBER='-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
 
@@ -23,29 +24,36 @@ route_violations() {
   echo "$count"
 }
 
+only_line() {
+  local file=$1 prefix=$2 lines
+  lines=$(awk -v prefix="$prefix" 'index($0, prefix) == 1' "$file")
+  [[ -n $lines && $(grep -c . <<< "$lines") -eq 1 ]] || fail "not one line '$prefix' in $file"
+  echo "${lines#"$prefix"}"
+}
+
 worst_slack() {
-  local report=$1 kind=$2
+  local report=$1 kind=$2 value
   [[ -s $report ]] || fail "no timing report $report"
   ! grep -qE '^\[ERROR|^Error' "$report" || fail "OpenSTA reported an error in $report"
-  local lines
-  lines=$(grep -E "^worst slack $kind " "$report" || true)
-  [[ $(grep -c . <<< "$lines") -eq 1 && -n $lines ]] || fail "not one 'worst slack $kind' line in $report"
-  [[ $lines =~ ^worst\ slack\ $kind\ ($NUMBER)$ ]] || fail "unreadable slack in $report: $lines"
-  echo "${BASH_REMATCH[1]}"
+  value=$(only_line "$report" "loaded nets without parasitics: ")
+  [[ $value == 0 ]] || fail "$value loaded nets have no parasitics in $report"
+  value=$(only_line "$report" "slew, capacitance and fanout violations: ")
+  [[ $value == 0 ]] || fail "$value slew, capacitance or fanout violations in $report"
+  value=$(only_line "$report" "worst slack $kind ")
+  [[ $value =~ ^$NUMBER$ ]] || fail "unreadable slack in $report: worst slack $kind $value"
+  echo "$value"
 }
 
 leakage() {
-  local log=$1
+  local log=$1 value
   [[ -s $log ]] || fail "no leakage log $log"
   ! grep -qiE '^\s*(error|fatal)|error:|timestep too small|aborted|no such vector' "$log" \
     || fail "ngspice reported an error in $log"
-  local lines
-  lines=$(grep -E '^leakage_na = ' "$log" || true)
-  [[ $(grep -c . <<< "$lines") -eq 1 && -n $lines ]] || fail "not one leakage_na line in $log"
-  [[ $lines =~ ^leakage_na\ =\ ($NUMBER)$ ]] || fail "unreadable leakage in $log: $lines"
-  awk -v value="${BASH_REMATCH[1]}" 'BEGIN { exit !(value > 0) }' \
-    || fail "leakage of ${BASH_REMATCH[1]} nA in $log is not a current drawn from VCCD"
-  echo "${BASH_REMATCH[1]}"
+  value=$(only_line "$log" "leakage_na = ")
+  [[ $value =~ ^$NUMBER$ ]] || fail "unreadable leakage in $log: leakage_na = $value"
+  awk -v value="$value" 'BEGIN { exit !(value > 0) }' \
+    || fail "leakage of $value nA in $log is not a current drawn from VCCD"
+  echo "$value"
 }
 
 smaller() {
