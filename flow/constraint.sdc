@@ -22,8 +22,9 @@ set_input_delay -clock clk -max 200 [get_ports {thr[*]}]
 set_input_delay -clock clk -min 0 [get_ports {thr[*]}]
 
 # Power-down
-# PD is asynchronous to CLK and only resets the two-flop synchroniser, so its release is
-# bounded by a maximum delay and its hold and removal checks are dropped.
+# PD is asynchronous to CLK and only resets the two-flop synchroniser, so its hold and
+# removal checks are dropped. Its path into both stages is still bounded, at 20 ns, far
+# inside the half period.
 set_input_delay -clock clk 0 [get_ports pd]
 set_max_delay 20 -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
