@@ -221,6 +221,9 @@ def main():
         n, gain, residual_db = fit_law(amplitudes, [runs[dbm]["step_mv"] for dbm in FIT_LEVELS_DBM], vt)
 
         # rise and fall
+        for dbm in (DYNAMICS_LEVEL_DBM, SLEW_LEVEL_DBM):
+            if runs[dbm]["rise_us"] <= 0 or runs[dbm]["fall_us"] <= 0:
+                raise BenchError(f"no rise or fall time at {dbm} dBm")
         rise_ns = runs[DYNAMICS_LEVEL_DBM]["rise_us"] * 1e3
         fall_ns = runs[DYNAMICS_LEVEL_DBM]["fall_us"] * 1e3
         slew = fit_slew(runs[SLEW_LEVEL_DBM]["step_mv"], runs[SLEW_LEVEL_DBM]["fall_us"] * 1e3, fall_ns)

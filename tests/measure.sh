@@ -19,7 +19,7 @@ missed=0
 misses=$(grep -v '^#' tests/known_misses 2>/dev/null | awk '{print $1}')
 
 for case in tests/cases/measure_*.spice tests/cases/blocks_*.sp tests/cases/dac_weights_*.spice \
-    tests/cases/preamp_gain_*.spice; do
+    tests/cases/preamp_gain_*.spice tests/cases/model_detector_*.spice tests/cases/model_preamp_*.spice; do
   name=$(basename "${case%.*}")
   bench=$(sed -n 's/^\* bench: *//p' "$case")
   if [ -z "$bench" ] || [ ! -f "benches/$bench.sp" ]; then

@@ -59,15 +59,18 @@ let t_rise = -1
 let t_fall = -1
 meas tran t_rise when diff=$&rise_level rise=1 from=$&ton
 meas tran t_fall when diff=$&fall_level fall=1 from=$&t_off
-if t_rise < 0 | t_fall < 0
-  echo "model detector: no rise or fall crossing"
-  quit 1
-end
 
+* A crossing that is not found prints -1; the fit judges the levels whose times it uses.
 let step_mv = step * 1e3
 let rfin_mv = rf_peak * 1e3
-let rise_us = (t_rise - ton) * 1e6
-let fall_us = (t_fall - t_off) * 1e6
+let rise_us = -1
+let fall_us = -1
+if t_rise > 0
+  let rise_us = (t_rise - ton) * 1e6
+end
+if t_fall > 0
+  let fall_us = (t_fall - t_off) * 1e6
+end
 echo "step_mv = $&step_mv"
 echo "rfin_mv = $&rfin_mv"
 echo "rise_us = $&rise_us"

@@ -125,6 +125,10 @@ end
 let offset_mv = 1e3 * out_zero / gain
 let step_mv = 1e3 * (out_code0 - out_code63) / (63 * gain)
 let search_mv = 1e3 * (out_no_search - out_zero) / gain
+if step_mv <= 0 | search_mv >= 0
+  echo "model preamp: the trim DAC acts the wrong way"
+  quit 1
+end
 
 * pole from the preamplifier's own transfer, input taken at its pins
 ac dec 40 1k 10g
@@ -149,31 +153,38 @@ let noise_total = $noise_total
 let pole_ns = $pole_ns
 let noise_mv = 1e3 * noise_total / gain
 
-* wake-up: VBN and the preamplifier's output common mode within 2% of their final values
+* wake-up: the last time VBN or the preamplifier's output common mode leaves a 2% band
+* about its final value, from either side
 set wake_ns = 1e30
 tran 10n 15u
 let common = (v(outp) + v(outn)) / 2
 let vbn_final = v(vbn)[length(v(vbn)) - 1]
 let common_final = common[length(common) - 1]
-let vbn_near = 0.98 * vbn_final
+let vbn_low = 0.98 * vbn_final
+let vbn_high = 1.02 * vbn_final
 let common_low = 0.98 * common_final
 let common_high = 1.02 * common_final
-let t_vbn = 1e30
-let t_common = 1e30
-meas tran t_vbn when v(vbn)=$&vbn_near cross=last
-meas tran t_common when common=$&common_low cross=last
+let t_vbn_low = -1
+let t_vbn_high = -1
+let t_common_low = -1
 let t_common_high = -1
+meas tran t_vbn_low when v(vbn)=$&vbn_low cross=last
+meas tran t_vbn_high when v(vbn)=$&vbn_high cross=last
+meas tran t_common_low when common=$&common_low cross=last
 meas tran t_common_high when common=$&common_high cross=last
-if t_common_high > t_common
-  let t_common = t_common_high
+let wake = t_vbn_low
+if t_vbn_high > wake
+  let wake = t_vbn_high
 end
-if t_vbn < 3u | t_common < 3u | t_vbn > 1e29 | t_common > 1e29
+if t_common_low > wake
+  let wake = t_common_low
+end
+if t_common_high > wake
+  let wake = t_common_high
+end
+if wake < 3u
   echo "model preamp: no wake-up after the release at 3 us"
   quit 1
-end
-let wake = t_vbn
-if t_common > wake
-  let wake = t_common
 end
 let wake = (wake - 3.002u) * 1e9
 set wake_ns = "$&wake"

@@ -1,0 +1,21 @@
+* Stand-in detector whose output never falls back: the step and rise stand, the fall reads -1
+* bench: model/detector
+* expect: step_mv = 2 0.005
+* expect: rise_us = 0.1 0.003
+* expect: fall_us = -1 0
+.param amp=3.162m ton=0.5u tpulse=2.5u tstop=4.2u
+.csparam ton={ton} tpulse={tpulse} tstop={tstop}
+.subckt bias VDDA VSS PD PDB VBP VBN VB
+vn VBN VSS 0.5
+vp VBP VSS 1.2
+vb VB VSS 0.9
+.ends
+.subckt envelope_detector VDDA VSS RF_IN VB VBN INP INN
+rload RF_IN VSS 5.08k
+bp INP VSS v = '0.3 + 2m*(time < 0.5u ? 0 : 1 - exp(-(time - 0.5u)/0.1u))'
+vn INN VSS 0.3
+.ends
+.subckt preamp VDDA VSS INP INN OUTP OUTN VBP
+rp OUTP VSS 1meg
+rn OUTN VSS 1meg
+.ends
