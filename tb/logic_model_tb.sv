@@ -34,7 +34,7 @@ module logic_model_tb;
     if (ok) $display("pass: %s", message);
     else begin
       failures++;
-      $display("FAIL %0t ns: %s", $realtime, message);
+      $display("FAIL %0.1f ns: %s", $realtime, message);
     end
   endtask
 
@@ -170,8 +170,9 @@ module logic_model_tb;
     real   residual;
     real   limit_mv;
     string label;
-    label = $sformatf("%s %0.3f mV thr %0d%s", name, die_mv, setting,
-                      dut.noise_mv == 0.0 ? "" : " with noise");
+    string noise;
+    noise = dut.noise_mv == 0.0 ? "" : " with noise";
+    label = $sformatf("%s %0.3f mV thr %0d%s", name, die_mv, setting, noise);
     check(expected == saturated(ideal_code(die_mv) + setting),
           $sformatf("%s: expected code %0d is the model's ideal %0d plus thr", label, expected,
                     ideal_code(die_mv)));
