@@ -131,5 +131,15 @@ else
   result 1 "bench ending in \$fatal: pattern not found in the bench"
 fi
 
+# DOUT low in power-down, also when pd follows a rising edge by less than the decision
+# delay (listed miss: the model's delayed decision still lands after pd)
+top=logic_model_pd_after_edge_tb
+iverilog -g2012 -Wall -o "$run/$top.vvp" -s "$top" "$cases/$top.sv" \
+  "$root/model/tavwake_slicer_model.sv" "$root/rtl/trim_search.sv" > "$run/$top.log" 2>&1 \
+  && vvp -n "$run/$top.vvp" "+model_params=$root/model/typical.params" >> "$run/$top.log" 2>&1
+status=$?
+grep -qx 'dout_not_low_in_pd_ns = 0' "$run/$top.log"
+result $((status | $?)) "dout low while pd is high, pd 10 ns after a rising edge ($(grep '^dout_not' "$run/$top.log"))"
+
 echo "logic_model: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
