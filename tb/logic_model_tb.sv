@@ -50,7 +50,6 @@ module logic_model_tb;
     int  code;
     position = 32.0 + (model_offset_mv + die_mv) / step_mv;
     code = $rtoi($ceil(position)) - 1;
-    if (position < 0.0) code = 0;
     return code < 0 ? 0 : (code > 63 ? 63 : code);
   endfunction
 
@@ -94,14 +93,16 @@ module logic_model_tb;
   // Release pd 250 ns after a falling edge and run to the first rising edge with ready
   // high. Rising edges with search low before it are data decisions.
   task automatic wake(input string name, output bit finished);
-    int      edges;
-    int      ready_edge;
-    int      data_decisions;
+    int         edges;
+    int         ready_edge;
+    int         data_decisions;
     logic [5:0] data_trim;
-    realtime released;
+    realtime    released;
 
     #250 pd = 1'b0;
     released = $realtime;
+    search_fell = 0;
+    ready_rose = 0;
     edges = 0;
     ready_edge = -1;
     data_decisions = 0;
@@ -123,7 +124,7 @@ module logic_model_tb;
     check(ready_edge == READY_EDGE,
           $sformatf("%s: ready at falling edge %0d after release, expected %0d",
                     name, ready_edge, READY_EDGE));
-    check(ready_rose > search_fell && ready_rose - search_fell > CLOCK_NS - 0.001 &&
+    check(search_fell > released && ready_rose - search_fell > CLOCK_NS - 0.001 &&
           ready_rose - search_fell < CLOCK_NS + 0.001,
           $sformatf("%s: ready rises one clock after search falls (%0.1f ns)",
                     name, ready_rose - search_fell));
@@ -162,8 +163,8 @@ module logic_model_tb;
     return 1'b0;
   endfunction
 
-  // One calibration and its checks. The expected code is given from the specification of
-  // the search and compared with the one computed from the model's step and offset.
+  // One calibration and its checks. The caller's expected code is also compared with the
+  // one computed from the model's step and offset.
   task automatic calibrate(input string name, input real die_mv, input logic [1:0] setting,
                            input int expected, input bit interior);
     bit    finished;
@@ -225,7 +226,10 @@ module logic_model_tb;
     power_down(centre_of(45), 2'd0);
     #250 pd = 1'b0;
     repeat (2 + 20 + 3) @(negedge clk);
-    #300 pd = 1'b1;
+    #300;
+    check(trim === 6'd44 && dut.search === 1'b1,
+          $sformatf("pd mid-search: three trials made before pd (trim %0d, expected 44)", trim));
+    pd = 1'b1;
     #0.001;
     check(trim === 6'd32 && dut.search === 1'b1 && ready === 1'b0 && dout === 1'b0,
           $sformatf("pd mid-search: outputs at reset at once (trim %0d, search %b, ready %b, dout %b)",
@@ -264,8 +268,8 @@ module logic_model_tb;
              noise_mv);
     @(negedge clk);
 
-    // The noise is 0.21 of a step at typical, so no offset lies 3 sigma from both
-    // boundaries of its code. Exact codes are therefore checked with the model's noise
+    // The model's noise is about a fifth of a step at typical, so no offset lies 3 sigma
+    // from both boundaries of its code. Exact codes are therefore checked with the model's noise
     // set to zero, and the same cases then run with it.
     dut.noise_mv = 0.0;
     run_cases();
