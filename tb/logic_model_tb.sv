@@ -99,7 +99,11 @@ module logic_model_tb;
     logic [5:0] data_trim;
     realtime    released;
 
-    #250 pd = 1'b0;
+    #250;
+    check(ready === 1'b0 && dut.search === 1'b1 && trim === 6'd32 && dout === 1'b0,
+          $sformatf("%s: outputs at reset before release (ready %b, search %b, trim %0d, dout %b)",
+                    name, ready, dut.search, trim, dout));
+    pd = 1'b0;
     released = $realtime;
     search_fell = 0;
     ready_rose = 0;
@@ -118,7 +122,7 @@ module logic_model_tb;
       edges++;
     end
     finished = ready_edge > 0;
-    check(finished, $sformatf("%s: ready within %0d clocks", name, EDGE_LIMIT));
+    check(finished, $sformatf("%s: ready rises within %0d clocks of release", name, EDGE_LIMIT));
     if (!finished) return;
 
     check(ready_edge == READY_EDGE,

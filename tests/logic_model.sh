@@ -79,8 +79,8 @@ mutant() {
 
 mutant decision_sign failures 'FAIL .*sweep .*trim [0-9]+, expected'
 mutant ready_with_last_trial failures 'FAIL .*exactly one data decision .*\(0 seen\)'
-mutant trial_left failures 'FAIL .*ready within 100 clocks'
-mutant ready_unreset unknown_outputs '.*'
+mutant trial_left failures 'FAIL .*ready rises within 100 clocks of release'
+mutant ready_unreset unknown_outputs 'FAIL .*outputs at reset before release \(ready 1,'
 grep -q '^unknown in power-down (dout ready search trim5..0): 010000000$' \
   "$run/ready_unreset/work/logic_reset_tb.log"
 result $? "mutant ready_unreset: READY alone unknown in power-down"
