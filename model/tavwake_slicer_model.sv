@@ -169,14 +169,19 @@ module tavwake_slicer_model (
   end
 
   // Latch: decides on the rising edge, holds DOUT until the next, low in power-down
-  real noise_sample;
+  real  noise_sample;
+  logic decision;
 
   always @(posedge clk or posedge pd) begin
-    if (pd) dout <= 1'b0;
-    else if (powered()) begin
+    if (pd) dout = 1'b0;
+    else begin
       noise_sample = noise_mv * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      dout <= #(decide_ns) (preamp_state + noise_sample > 0.0);
-    end else dout <= #(decide_ns) 1'b0;
+      decision = powered() && (preamp_state + noise_sample > 0.0);
+      // A PD edge inside the decision time must still win, as it does in the latch.
+      fork
+        #(decide_ns) if (!pd) dout = decision;
+      join_none
+    end
   end
 
   // Trim search, the RTL as synthesised
