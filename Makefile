@@ -47,3 +47,38 @@ ci:
 
 clean:
 	rm -rf build
+
+# Datasheet plots: runs into build/datasheet, PNGs and captions into doc/plots
+# Each run leaves a record (command, corner, commit, CPU seconds) that the captions quote.
+# The runs go one after the other, and the offset samples take two cores.
+DATASHEET := build/datasheet
+
+define datasheet_run
+	@mkdir -p $(DATASHEET)
+	{ echo "command: $(2)"; echo "corner: $(3)"; \
+	  echo "commit: $$(git rev-parse --short HEAD)"; \
+	  echo "uncommitted: $$(git status --porcelain --untracked-files=no | cut -c4- | tr '\n' ' ')"; \
+	} > $(DATASHEET)/$(1).run.tmp
+	/usr/bin/time -f "cpu_seconds: %U %S" -a -o $(DATASHEET)/$(1).run.tmp $(2) > $(DATASHEET)/$(1).log
+	mv $(DATASHEET)/$(1).run.tmp $(DATASHEET)/$(1).run
+endef
+
+DATASHEET_INPUTS := $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds) $(LOGIC_OUTPUTS) $(CONFIG)
+
+$(DATASHEET)/offset.run: benches/offset.sp $(DATASHEET_INPUTS)
+	$(call datasheet_run,offset,signoff sim $(CONFIG) offset --corner typical --samples 30 -j 2 --out $(DATASHEET)/offset,typical)
+
+$(DATASHEET)/wakeup_typical.run: benches/datasheet/wakeup.sp $(DATASHEET_INPUTS)
+	$(call datasheet_run,wakeup_typical,signoff sim $(CONFIG) wakeup --corner typical -j 1 --out $(DATASHEET)/wakeup_typical,typical)
+
+$(DATASHEET)/kickback_levels_%.run: benches/datasheet/kickback_levels.sp $(DATASHEET_INPUTS)
+	$(call datasheet_run,kickback_levels_$*,signoff sim $(CONFIG) kickback_levels --corner $* -j 1 --out $(DATASHEET)/kickback_levels_$*,$*)
+
+$(DATASHEET)/noise_spectrum_typical.run: benches/datasheet/noise_spectrum.sp $(DATASHEET_INPUTS)
+	$(call datasheet_run,noise_spectrum_typical,signoff sim $(CONFIG) noise_spectrum --corner typical -j 1 --out $(DATASHEET)/noise_spectrum_typical,typical)
+
+DATASHEET_RUNS := offset wakeup_typical kickback_levels_typical kickback_levels_fast_hot noise_spectrum_typical
+
+.PHONY: datasheet
+datasheet: all $(DATASHEET_RUNS:%=$(DATASHEET)/%.run)
+	python3 scripts/datasheet_plots.py --runs $(DATASHEET) --layouts build/layout --out doc/plots
