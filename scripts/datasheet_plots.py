@@ -19,6 +19,7 @@ OFFSET_LIMIT_MV = 1.0
 TRIM_BITS = 6
 LAYOUT_BLOCKS = ("preamp", "trim_dac", "sampler", "latch")
 MODEL_SWEEP_HEADER = ["dbm", "bits", "errors"]
+LOWEST_PROMISED_DBM = -40
 
 # about 700 x 450 pixels
 FIGURE_SIZE = (7.0, 4.5)
@@ -192,6 +193,18 @@ def trim_codes(columns, threshold, path="table"):
     return [sum(level << bit for bit, level in enumerate(levels)) for levels in zip(*bits)]
 
 
+def brief_codes(time, codes, shortest=1e-9):
+    """(start, code) of every code held for less than shortest between two others."""
+    brief = []
+    start = 0
+    for index in range(1, len(codes) + 1):
+        if index == len(codes) or codes[index] != codes[start]:
+            if 0 < start and index < len(codes) and time[index] - time[start] < shortest:
+                brief.append((time[start], codes[start]))
+            start = index
+    return brief
+
+
 def wakeup_figures(columns, vccd, path="table"):
     """PD release, READY rise and the trim code held at READY, in seconds."""
     time = column(columns, "time", path)
@@ -311,6 +324,14 @@ def read_record(path):
         record["cpu_minutes"] = sum(float(part) for part in record["cpu_seconds"].split()) / 60
     except ValueError:
         raise DataError(f"{path}: cpu_seconds {record['cpu_seconds']!r} is not numeric")
+
+    # signoff names the cells it simulated from their schematics
+    log = path[:-len(".run")] + ".log" if path.endswith(".run") else None
+    if log and os.path.isfile(log):
+        with open(log, errors="replace") as lines:
+            match = re.search(r"Schematic of ([^;\n]+);", lines.read())
+        if match:
+            record["schematics"] = match.group(1).strip()
     return record
 
 
@@ -324,6 +345,9 @@ def caption(records, lines):
             commit += f" (uncommitted: {record['uncommitted']})"
         text.append(f"Commit: {commit}")
         text.append(f"CPU time: {record['cpu_minutes']:.1f} minutes")
+        if record.get("schematics") and "--schematic" not in record["command"]:
+            text.append(f"Schematics: {record['schematics']}; the drawn blocks from their "
+                        f"extracted layouts (capacitance only)")
     return "\n".join(text + list(lines)) + "\n"
 
 
@@ -363,11 +387,11 @@ def plot_kickback(runs, out):
         records.append(read_record(record_path))
         log = run_log(os.path.join(runs, name), "kickback_levels", corner)
         rows = kickback_peaks(read_figures(log), log)
-        for sign, fill, label in ((1, colour, "positive"), (-1, "none", "negative")):
+        for sign, fill, line, label in ((1, colour, "-", "positive"), (-1, "none", "--", "negative")):
             levels = [abs(level) for level, _ in rows if level * sign > 0]
             peaks = [peak for level, peak in rows if level * sign > 0]
             axes.plot(levels, peaks, marker=marker, color=colour, markerfacecolor=fill,
-                      label=f"{corner}, {label} input")
+                      linestyle=line, label=f"{corner}, {label} input")
         worst_level, worst_peak = worst_kickback(rows)
         listing = ", ".join(f"{level:+g} mV: {peak:.3f}" for level, peak in rows)
         lines.append(f"Peak kickback at {corner} (mV): {listing}. "
@@ -395,16 +419,21 @@ def plot_offset(runs, out, expected=30):
     cal_mean, cal_sigma = mean_sigma(calibrated)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
-    left.hist(raw, bins=12, color="tab:gray", edgecolor="black")
-    left.set_title(f"before trim: mean {raw_mean:+.2f}, sigma {raw_sigma:.2f} mV")
-    left.set_xlabel("input offset (mV)")
+    raw_edge = math.ceil(max(abs(value) for value in raw)) + 1
+    left.hist(raw, bins=[edge for edge in range(-raw_edge, raw_edge + 1)], color="tab:gray",
+              edgecolor="black")
+    left.set_title("before trim")
     left.set_ylabel("samples")
-    right.hist(calibrated, bins=12, color="tab:blue", edgecolor="black")
+    right.hist(calibrated, bins=[(edge - 24) * 0.05 for edge in range(49)], color="tab:blue",
+               edgecolor="black")
     for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
         right.axvline(edge, color="black", linestyle="--", linewidth=1)
     right.set_xlim(-1.2 * OFFSET_LIMIT_MV, 1.2 * OFFSET_LIMIT_MV)
-    right.set_title(f"after trim: mean {cal_mean:+.2f}, sigma {cal_sigma:.3f} mV")
-    right.set_xlabel("input offset (mV)")
+    right.set_title("after trim, limits dashed")
+    for axes, mean, sigma in ((left, raw_mean, raw_sigma), (right, cal_mean, cal_sigma)):
+        axes.set_xlabel("input offset (mV)")
+        axes.text(0.03, 0.97, f"mean {mean:+.3f} mV\nsigma {sigma:.3f} mV", transform=axes.transAxes,
+                  va="top", fontsize=8, bbox={"facecolor": "white", "edgecolor": "none"})
     figure.suptitle(f"Offset over {len(samples)} mismatch samples, typical")
     figure.tight_layout()
     save(plt, figure, os.path.join(out, "offset.png"))
@@ -414,7 +443,9 @@ def plot_offset(runs, out, expected=30):
              f"from {min(raw):+.2f} to {max(raw):+.2f} mV, worst {worst_offset(raw):+.2f} mV.",
              f"After trim: mean {cal_mean:+.3f} mV, sigma {cal_sigma:.3f} mV, "
              f"from {min(calibrated):+.3f} to {max(calibrated):+.3f} mV, "
-             f"worst {worst_offset(calibrated):+.3f} mV."]
+             f"worst {worst_offset(calibrated):+.3f} mV.",
+             f"Mean and 3 sigma: {raw_mean - 3 * raw_sigma:+.2f} to {raw_mean + 3 * raw_sigma:+.2f} mV "
+             f"before trim, {cal_mean - 3 * cal_sigma:+.2f} to {cal_mean + 3 * cal_sigma:+.2f} mV after."]
     write_caption(os.path.join(out, "offset.txt"), caption([record], lines))
 
 
@@ -458,7 +489,13 @@ def plot_wakeup(runs, out, vccd=1.8):
 
     lines = [f"PD released at {found['release'] * 1e6:.2f} us, READY high at "
              f"{found['ready'] * 1e6:.2f} us ({(found['ready'] - found['release']) * 1e6:.2f} us "
-             f"later), trim code {found['code']}. Idle RF input, THR = 2, logic levels in V."]
+             f"later), trim code {found['code']}, which is the code found plus THR.",
+             "Idle RF input, THR = 2, logic levels in V, TRIM as the number TRIM[5:0]."]
+    brief = brief_codes(column(columns, "time", path), traces[2][1])
+    if brief:
+        listing = ", ".join(f"{code} at {start * 1e6:.2f} us" for start, code in brief)
+        lines.append(f"Codes held for less than 1 ns while the TRIM bits change one after "
+                     f"another: {listing}.")
     write_caption(os.path.join(out, "wakeup.txt"), caption([record], lines))
 
 
@@ -592,6 +629,8 @@ def plot_model_sweep(path, out, png_name="bit_errors"):
     if without:
         axes.semilogy(*zip(*without), marker="v", linestyle="none", color="tab:gray",
                       markerfacecolor="none", label="no errors (below 1/bits)")
+    axes.axvline(LOWEST_PROMISED_DBM, color="black", linestyle="--", linewidth=1,
+                 label="lowest level promised")
     axes.set_xlabel("available RF power at the match input (dBm)")
     axes.set_ylabel("bits in error / bits sent")
     axes.set_title("Bit errors against RF level, model sweep")

@@ -137,8 +137,10 @@ def _():
     close(found["release"], 2.251e-6, 1e-12)
     close(found["ready"], 30.001e-6, 1e-12)
     assert found["code"] == 33, found["code"]
-    codes = sheet.trim_codes(sheet.read_table(path), 0.9)
-    assert codes[3:6] == [32, 48, 33], codes
+    columns = sheet.read_table(path)
+    codes = sheet.trim_codes(columns, 0.9)
+    assert codes[3:7] == [32, 48, 49, 33], codes
+    assert sheet.brief_codes(columns["time"], codes) == [(20e-6, 49)]
 
 
 @case("wakeup_falling")
@@ -221,6 +223,7 @@ def _():
     assert record["corner"] == "typical"
     text = sheet.caption([record], ["one line"])
     assert "Commit: 0123abc (uncommitted: signoff/slicer.toml)" in text, text
+    assert "Schematics: level_shifter, bias; the drawn blocks" in text, text
     assert text.endswith("one line\n")
 
 

@@ -37,10 +37,11 @@ write("datasheet_noise_pole.txt", ["frequency", "onoise_spectrum"],
 write("datasheet_noise_no_column.txt", ["frequency", "inoise_spectrum"],
       [[10 ** k, 1e-8] for k in range(4)])
 
-# PD falls at 2.25 us, the search ends on code 33, READY rises at 30 us
+# PD falls at 2.25 us, the code passes 49 for 0.1 ns and ends on 33, READY rises at 30 us
 known = [wakeup_row(0, 1.8, 0, 0, 0), wakeup_row(2.25e-6, 1.8, 0, 0, 0),
          wakeup_row(2.252e-6, 0, 0, 0, 0), wakeup_row(3e-6, 0, 1.8, 32, 0),
-         wakeup_row(10e-6, 0, 1.8, 48, 0), wakeup_row(20e-6, 0, 1.8, 33, 0),
+         wakeup_row(10e-6, 0, 1.8, 48, 0), wakeup_row(20e-6, 0, 1.8, 49, 0),
+         wakeup_row(20.0001e-6, 0, 1.8, 33, 0),
          wakeup_row(30e-6, 0, 0, 33, 0), wakeup_row(30.002e-6, 0, 0, 33, 1.8),
          wakeup_row(31e-6, 0, 0, 33, 1.8), wakeup_row(35e-6, 0, 0, 33, 1.8)]
 write("datasheet_wakeup_known.txt", NAMES, known)
