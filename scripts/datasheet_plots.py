@@ -396,6 +396,9 @@ def plot_kickback(runs, out):
         listing = ", ".join(f"{level:+g} mV: {peak:.3f}" for level, peak in rows)
         lines.append(f"Peak kickback at {corner} (mV): {listing}. "
                      f"Largest {worst_peak:.3f} mV at {worst_level:+g} mV.")
+    lines.append("Each level is held 5 us, in the order +1, -1, +3, -3 mV and on to -300 mV, on "
+                 "100 kOhm sources with the trim code at 32. The peak is taken over the two clock "
+                 "periods from 3 us after each step, as in the kickback bench.")
     axes.axhline(KICKBACK_LIMIT_MV, color="black", linestyle="--", linewidth=1, label="limit")
     axes.set_xscale("log")
     axes.set_xticks(KICKBACK_LEVELS_MV, [str(level) for level in KICKBACK_LEVELS_MV])
