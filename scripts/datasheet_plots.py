@@ -21,6 +21,8 @@ LAYOUT_BLOCKS = ("preamp", "trim_dac", "sampler", "latch")
 MODEL_SWEEP_HEADER = ["dbm", "bits", "errors"]
 LOWEST_PROMISED_DBM = -40
 
+GENERATOR = "Drawn by scripts/datasheet_plots.py"
+
 # about 700 x 450 pixels
 FIGURE_SIZE = (7.0, 4.5)
 FIGURE_DPI = 100
@@ -336,7 +338,7 @@ def read_record(path):
 
 
 def caption(records, lines):
-    text = []
+    text = [f"{GENERATOR} from the run below."]
     for record in records:
         text.append(f"Command: {record['command']}")
         text.append(f"Corner: {record['corner']}")
@@ -362,7 +364,7 @@ def pyplot():
 
 
 def save(plt, figure, path):
-    figure.savefig(path, dpi=FIGURE_DPI)
+    figure.savefig(path, dpi=FIGURE_DPI, metadata={"Description": GENERATOR})
     plt.close(figure)
     size = os.path.getsize(path)
     if size > 100_000:
@@ -608,6 +610,7 @@ def plot_layouts(layout_dir, out, commit):
         if size > 100_000:
             raise DataError(f"{path} is {size // 1024} kB, above 100 kB")
         write_caption(os.path.join(out, f"layout_{block}.txt"),
+                      f"{GENERATOR} from the GDS below.\n"
                       f"Command: make layout, then python3 scripts/datasheet_plots.py\n"
                       f"Layout: {gds}, drawn with the kit's sky130A.lyp, axes in um\n"
                       f"Commit: {commit}\n"
@@ -618,7 +621,11 @@ def quantise(path):
     """Reduce a PNG to a palette, which keeps a layout picture under 100 kB."""
     from PIL import Image
     picture = Image.open(path).convert("RGB")
-    picture.quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
+    from PIL.PngImagePlugin import PngInfo
+    info = PngInfo()
+    info.add_text("Description", GENERATOR)
+    picture = picture.quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    picture.save(path, optimize=True, pnginfo=info)
 
 
 def plot_model_sweep(path, out, png_name="bit_errors"):
@@ -642,6 +649,7 @@ def plot_model_sweep(path, out, png_name="bit_errors"):
     save(plt, figure, os.path.join(out, f"{png_name}.png"))
     listing = ", ".join(f"{dbm:g} dBm: {errors} of {bits}" for dbm, bits, errors in sweep)
     write_caption(os.path.join(out, f"{png_name}.txt"),
+                  f"{GENERATOR} from the model sweep's table.\n"
                   f"Data: {path}\nBits in error: {listing}\n")
     return sweep
 
