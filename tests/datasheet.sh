@@ -3,8 +3,20 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+# generated tables equal what their generator writes now
+tables=build/tests/datasheet
+mkdir -p "$tables"
+stale=0
+if python3 tests/cases/datasheet_tables.py "$tables"; then
+  for table in "$tables"/*.txt; do
+    cmp -s "$table" "tests/cases/$(basename "$table")" || { echo "stale: tests/cases/$(basename "$table")"; stale=1; }
+  done
+else
+  stale=1
+fi
+
 # matplotlib is blocked, so the readers must not need it
-output=$(python3 - 2>&1 <<'PYTHON'
+output=$(DATASHEET_STALE=$stale python3 - 2>&1 <<'PYTHON'
 import math
 import os
 import sys
@@ -230,6 +242,11 @@ def _():
 @case("record_no_cpu")
 def _():
     fails(sheet.read_record, os.path.join(CASES, "datasheet_record_no_cpu.run"), contains="cpu_seconds")
+
+
+@case("tables_current")
+def _():
+    assert os.environ["DATASHEET_STALE"] == "0", "a table differs from tests/cases/datasheet_tables.py"
 
 
 passed = 0

@@ -1,15 +1,16 @@
 """Writes the datasheet tests' spectra and wake-up tables in ngspice's wrdata layout.
 
-    python3 tests/cases/datasheet_tables.py
+    python3 tests/cases/datasheet_tables.py [FOLDER]
 
 Writes datasheet_noise_flat.txt, datasheet_noise_pole.txt, datasheet_noise_no_column.txt,
 datasheet_wakeup_known.txt, datasheet_wakeup_falling.txt and datasheet_wakeup_short.txt
-beside this file.
+into FOLDER, by default the folder of this file.
 """
 
 import os
+import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
+HERE = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
 NAMES = ["time", "v(pd)", "v(search)"] + [f"v(trim{bit})" for bit in range(6)] + ["v(ready)", "v(dout)"]
 
 
