@@ -256,7 +256,7 @@ def cumulative_rms(frequency, density):
     return running
 
 
-def noise_spectrum(path, gain, printed_output_mv, tolerance=0.03):
+def noise_spectrum(path, gain, printed_output_mv, tolerance=0.01):
     """Frequency, input-referred density and running input rms (mV) of one spectrum."""
     columns = read_table(path)
     frequency = column(columns, "frequency", path)
@@ -516,7 +516,7 @@ def plot_noise(runs, out):
                                   single(figures, f"{name}_gain"),
                                   single(figures, f"{name}_output_mv_rms"))
         printed = single(figures, f"{name}_mv_rms")
-        if abs(spectrum["input_rms_mv"][-1] - printed) > 0.03 * printed:
+        if abs(spectrum["input_rms_mv"][-1] - printed) > 0.01 * printed:
             raise DataError(f"{name}: {spectrum['input_rms_mv'][-1]:.4g} mV rms integrated, "
                             f"{printed:.4g} mV rms printed")
         curves.append((label, spectrum, printed))
