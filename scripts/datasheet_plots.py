@@ -613,7 +613,7 @@ def plot_layouts(layout_dir, out, commit):
                       f"{GENERATOR} from the GDS below.\n"
                       f"Command: make layout, then python3 scripts/datasheet_plots.py\n"
                       f"Layout: {gds}, drawn with the kit's sky130A.lyp, axes in um\n"
-                      f"Commit: {commit}\n"
+                      f"Commit of the layout scripts: {commit}\n"
                       f"Cell size: {width:.2f} um x {height:.2f} um\n")
 
 
@@ -654,14 +654,19 @@ def plot_model_sweep(path, out, png_name="bit_errors"):
     return sweep
 
 
-def git_commit():
+def layout_commit(folder="layout"):
+    """The last commit of the layout scripts, and whether they differ from it."""
     import subprocess
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", folder], capture_output=True,
                                 text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", folder], capture_output=True,
+                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise DataError("not in a git checkout")
-    return commit
+    if not commit:
+        raise DataError(f"no commit holds {folder}")
+    return commit + (f" (uncommitted changes in {folder})" if changed else "")
 
 
 PLOTS = ("kickback", "offset", "wakeup", "noise", "layouts", "model_sweep")
@@ -682,7 +687,7 @@ def main(argv=None):
             "offset": lambda: plot_offset(args.runs, args.out, args.samples),
             "wakeup": lambda: plot_wakeup(args.runs, args.out),
             "noise": lambda: plot_noise(args.runs, args.out),
-            "layouts": lambda: plot_layouts(args.layouts, args.out, git_commit()),
+            "layouts": lambda: plot_layouts(args.layouts, args.out, layout_commit()),
             "model_sweep": lambda: plot_model_sweep(args.model_sweep, args.out)}
 
     # draw every plot that can be drawn, then fail on the rest
