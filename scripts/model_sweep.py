@@ -46,14 +46,13 @@ def main():
         levels.append(round(level, 3))
         level += step
 
-    rows = ["dbm,bits,errors,decision_errors"]
+    rows = ["dbm,bits,errors"]
     with tempfile.TemporaryDirectory() as folder:
         image = build(folder)
         for dbm in levels:
             figures = run(image, options.params, dbm, options.bits, options.seed)
-            rows.append(f"{dbm},{figures['pattern_bits']:.0f},{figures['pattern_errors']:.0f},"
-                        f"{figures['pattern_decision_errors']:.0f}")
-            print(rows[-1], flush=True)
+            rows.append(f"{dbm},{figures['pattern_bits']:.0f},{figures['pattern_errors']:.0f}")
+            print(f"{rows[-1]} ({figures['pattern_decision_errors']:.0f} decisions in error)", flush=True)
     Path(options.out).write_text("\n".join(rows) + "\n")
     return 0
 
