@@ -187,3 +187,41 @@ run that showed it is named where it matters.
   stood still there for 20 minutes with the rest finished, which is how a whole CI run
   could pass its time limit. That one run is now stopped after 120 s and still needs
   vvp's message to pass.
+- The model bench's wake-up time looked only for the preamplifier's output common mode
+  rising into its 2% band, and stopped on a stand-in whose common mode falls into it.
+  The deck now takes the last time VBN or the common mode leaves the band, from either
+  side. Found by the model bench's stand-in case.
+- The model's 1 mV search first let the envelope fall for only 2 us between trials. After
+  a strong trial the sink-limited fall had not finished, the next step read negative,
+  and the search ended at -30 dBm. The model testbench now idles for 20 us.
+- The model's DOUT went high in power-down for the rest of the clock when PD rose within
+  the 20 ns decision time of a rising edge that decided 1, because the decision was
+  already scheduled. The decision now lands only if PD is still low, as in the latch.
+  Found by a case of the logic bench around the model.
+- The logic bench around the model first checked exact codes with the model's noise on,
+  and 45 of 60 seeds missed a code. The noise is a fifth of a step at typical, so no
+  offset lies 3 sigma from both boundaries of its code, and the preamplifier pole leaves
+  1.7% of each trial step at the next decision (0.12 mV after the 16-code step), which
+  cuts the margin next to codes 16 and 48 to about 1.1 sigma. Exact codes are now checked
+  with the model's noise set to zero, and the same cases run again with it, where a
+  neighbouring code is accepted only if its boundary lies within 3 sigma of the offset.
+
+## Planted faults
+
+- No circuit slip has yet been found that the model row catches. The model takes its
+  detector law from three levels (-60, -45 and -40 dBm) and its two parameters follow
+  most slips, and signoff counts a model bench that stops as no catch. Each attempt ran
+  `signoff sim signoff/slicer.toml model --corner typical` on a copy with one slip in
+  the detector's schematic:
+  1. The detector's sink at 4 of its 48 units (a dropped digit). The fit reported the
+     rise time moving from 88 to 302 ns and the fall from 119 to 412 ns, and the model
+     still agreed within 0.37 dB.
+  2. The coupling MIM at 2.22 um in place of 22.2 um (10 fF). The steps fell to 0.0021,
+     0.092 and 0.28 mV and grew faster than square law at the bottom, and the fit's
+     slope factor ran to the end of its range, which stops the bench.
+  3. The follower's W and L swapped (W=2, L=10). The steps fell about 14 times and the
+     slope factor again ran to the end of its range.
+  4. The sink at 1 unit (the multiplier left at its default). The -60 dBm step came out
+     negative and the bench stopped.
+  A slip that moves the detector away from the shape of its law between -60 and -45 dBm
+  without stopping the bench is still to be found.
