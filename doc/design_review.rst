@@ -69,14 +69,17 @@ now. Where the cover is not built yet, the item is on the pending list in
      - moderate
      - The sum saturates at 63, and the search holds at 0 and 63.
      - The trim_search testbench cases at +15 mV and +17 mV with THR = 3, expecting 63.
+       The logic bench around the model at +15 and +17 mV with THR = 3, and at -17 and
+       +17 mV with THR = 0 (logic.failures).
    * - 7
      - The first plan loaded RF_IN with 5 kOhm, halving the loaded Q, and typed the
        detector law from the square law. A model from those numbers misses by 6 dB.
      - moderate
-     - The bench's match is lossless with Q set by the source, and the model will take
-       the match gain and the detector law from block runs at each corner.
-     - The receive bench prints the RF_IN amplitude at -40 dBm. The model bench is not
-       built yet.
+     - The bench's match is lossless with Q set by the source, and the model takes the
+       match gain and the detector law from block runs at each corner.
+     - The receive bench prints the RF_IN amplitude at -40 dBm. The model bench prints
+       the transistors' RF_IN amplitude at -40 dBm (rfin_40dbm_mv) beside
+       rf_1mv_error_db, from its own runs at -60, -45 and -40 dBm.
    * - 8
      - The receive bench carries about 2,600 carrier cycles. A global tmax over the whole
        run would take hours, and a planted fault caught only by receive costs 20 minutes.
@@ -123,7 +126,9 @@ now. Where the cover is not built yet, the item is on the pending list in
      - READY rises one clock later, on the falling edge after the first decision made
        with SEARCH low and the final code.
      - The trim_search testbench checks the READY edge. The receive bench judges DOUT
-       from the first rising edge with READY high.
+       from the first rising edge with READY high. The logic bench around the model
+       checks on every wake-up that exactly one data decision precedes the first rising
+       edge with READY high.
    * - 13
      - The noise figure missed the sampled nodes' kT/C. The bench integrated to 1 GHz,
        but the sampling switch into the latch's few femtofarads has its pole near

@@ -87,7 +87,7 @@ root=$(pwd)
 [[ -f $root/flow/config.mk ]] || fail "start from the project's root"
 [[ -n ${FLOW_HOME:-} && -f $FLOW_HOME/Makefile ]] || fail "FLOW_HOME does not hold the OpenROAD flow"
 [[ -n ${PDK_ROOT:-} && -d $PDK_ROOT/sky130A ]] || fail "PDK_ROOT does not hold sky130A"
-for tool in make openroad yosys ngspice python3 timeout; do
+for tool in make nice openroad yosys ngspice python3 timeout; do
   command -v "$tool" > /dev/null || fail "no $tool on the path"
 done
 
@@ -108,8 +108,10 @@ start=$SECONDS
 # Yosys's abc can hang under a long TMPDIR, as a run folder's may be.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 export TMPDIR=/tmp
-timeout 900 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" \
-  NUM_CORES=2 finish > "$work/flow.log" 2>&1 \
+# One core at low priority, because in a sign-off run the long transistor benches beside
+# it decide the wall time.
+timeout 900 nice -n 10 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" \
+  NUM_CORES=1 finish > "$work/flow.log" 2>&1 \
   || fail "the flow failed or timed out, see $work/flow.log"
 [[ -s $results/6_final.odb && -s $results/6_final.v ]] || fail "the flow wrote no 6_final views"
 cp "$logs/5_2_route.log" "$reports/route.log"

@@ -158,7 +158,9 @@ class Runner:
         lines += [f".include {body}", ".end", ""]
         deck.write_text("\n".join(lines))
         try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
+            # Low priority, because in a sign-off run the long transistor benches beside
+            # this one decide the wall time.
+            result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", str(deck)], cwd=self.folder,
                                     capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{deck.name}: ngspice ran past {SPICE_TIMEOUT_S} s")

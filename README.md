@@ -161,18 +161,18 @@ after PD and after its release. The planted fault (the saturation test on the wr
 of the sum) makes the logic bench fail.
 
 `make flow` (`bash scripts/flow.sh`) takes trim_search through the stock
-OpenROAD-flow-scripts flow on sky130hd in about 3 minutes on two cores. It starts afresh
-in `build/flow/` (or in the run folder that signoff gives it) and writes nothing into
-`$FLOW_HOME`. The flow repairs timing at two Liberty corners, ss_n40C_1v60 and
-ff_n40C_1v95, which lie outside the macro's 1.7 to 1.9 V and 0 to 70 C. At 1.6 V the cold
-view is the slower one for this netlist, so we use it as the slow corner. Once the design
-is routed, the script times it in one OpenROAD session per corner, each with only that
-corner's Liberty loaded, parasitics from the kit's OpenRCX rules (max RC at the slow
+OpenROAD-flow-scripts flow on sky130hd in about 4 minutes on one core, at low priority. It
+starts afresh in `build/flow/` (or in the run folder that signoff gives it) and writes
+nothing into `$FLOW_HOME`. The flow repairs timing at two Liberty corners, ss_n40C_1v60
+and ff_n40C_1v95, which lie outside the macro's 1.7 to 1.9 V and 0 to 70 C. At 1.6 V the
+cold view is the slower one for this netlist, so we use it as the slow corner. Once the
+design is routed, the script times it in one OpenROAD session per corner, each with only
+that corner's Liberty loaded, parasitics from the kit's OpenRCX rules (max RC at the slow
 corner, min at the fast one) and a 5% derate, early and late. A loaded net without
 parasitics, or a broken slew, capacitance or fanout limit, stops the script. The flow's
 final netlist, which has no tap, fill or decap cells, is converted with
-`scripts/gl2spice.py` and simulated in ngspice at typical with PD high and CLK low, for the
-leakage.
+`scripts/gl2spice.py` and simulated in ngspice at typical with PD high and CLK low, for
+the leakage.
 
 | Port | Constraint |
 |---|---|

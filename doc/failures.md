@@ -225,3 +225,9 @@ run that showed it is named where it matters.
      negative and the bench stopped.
   A slip that moves the detector away from the shape of its law between -60 and -45 dBm
   without stopping the bench is still to be found.
+- The first slow_cold parameter file of the model came from a run of the model bench
+  outside signoff, where ngspice read the kit's models without the HSPICE compatibility
+  mode that signoff's `.spiceinit` sets (`ngbehavior=hsa`). The detector's -40 dBm step
+  read 8.8 mV there and 9.7 mV in the sign-off run, and RF_IN 55.6 mV against 58.6 mV.
+  The committed parameter files now come from the CI run, and the model records were
+  made again with them.

@@ -1,0 +1,215 @@
+# tavwake-slicer datasheet
+
+tavwake-slicer is the always-on slicer of an 868 MHz OOK wake-up receiver, a hard macro on
+SKY130. It takes the carrier from an off-chip L match of Q 10, rectifies it, compares the
+envelope with a calibrated threshold once per 1 MHz clock and returns the sliced bit at
+100 kb/s. It draws under 10 uA while it receives and under 1 nA of analog current in
+power-down, and after every power-down it trims its own offset before it raises READY.
+
+A thick-oxide NMOS source follower in weak inversion rectifies the carrier, and a replica
+with no RF sets the reference. A resistively loaded PMOS preamplifier amplifies the
+difference by about 8, a 6-bit current DAC in its loads trims the offset, and a StrongARM
+latch decides on each rising clock edge. Sampling switches sit between the preamplifier
+and the latch. They open before the latch fires, and once the latch has decided its
+sampled nodes are shorted and released just before the switches close again, so the
+latch never kicks the detector's high-impedance output. A small logic block (trim_search)
+runs the offset search after each power-down.
+
+```
+ RF_IN --||--+--[envelope_detector]---INP--+                      CLK, PD (level shifted)
+   Cc        |   source follower, 1 pF     | 1 pF                       |
+            Rb   replica (no RF), 1 pF ---INN--+ 1 pF                   v
+                                           [preamp]--OUTP/OUTN-->[sampler]-->[latch]--> DOUT
+                                              ^ 250 fF each          ^ equalise   | decided
+                           [bias] ------------+                      +------------+
+                      beta multiplier         |
+                      + start-up          [trim_dac] <-- TRIM[5:0], SEARCH -- [trim_search] <-- DOUT, CLK, PD, THR
+                                                                                  --> READY
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| RF_IN | input | analog | carrier from the matching network, DC at 0 V |
+| CLK | input | VCCD | 1 MHz sample clock, 50% duty |
+| PD | input | VCCD | power-down, active high; resets the logic |
+| THR[1:0] | input | VCCD | slicing threshold, THR x 0.5 mV above the calibrated null |
+| DOUT | output | VCCD | sliced bit, valid from 50 ns after each rising CLK edge to the next |
+| READY | output | VCCD | calibration done; DOUT is data from the next rising edge |
+| TRIM[5:0] | output | VCCD | trim code in use (the code found plus THR, at most 63) |
+| VDDA | supply | | analog supply |
+| VCCD | supply | | logic supply |
+| VSS | ground | | common ground |
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VDDA | 1.7 | 1.9 | V |
+| VCCD, independent of VDDA | 1.7 | 1.9 | V |
+| Temperature | 0 | 70 | C |
+| CLK frequency | | 1 | MHz |
+| Available RF power at the match input, for data | -40 | -20 | dBm |
+| Matching network | lossless L match of Q 10 (92 nH series, 325 fF shunt with the macro's 38 fF input) | | |
+
+## Absolute maximum ratings
+
+| Parameter | Rating | Basis |
+|---|---|---|
+| RF input | -10 dBm through the Q 10 match (1.96 to 1.98 V peak at RF_IN) | overstress deck at VDDA 1.9 V, all three corners, active and in power-down: the worst device at 0.82 of its rating active and 0.68 in power-down |
+| VDDA, VCCD | 1.9 V | the highest supply that was simulated; no device was checked above it |
+
+After a -10 dBm carrier the macro decides correctly again 2 to 4 us after the carrier ends.
+
+## Electrical characteristics
+
+The corners are typical (tt, both supplies 1.8 V, 27 C), slow_cold (ss, VDDA 1.7 V, VCCD
+1.9 V, 0 C, high R and C) and fast_hot (ff, VDDA 1.9 V, VCCD 1.7 V, 70 C, low R and C).
+"Ext" is the preamplifier, trim DAC, sampler and latch simulated from their extracted
+layouts (capacitance only), with the detector, bias and level shifters as schematics.
+"Model" is the real-number model with the parameters that its bench fitted at that
+corner. Unless a row says otherwise, the figures come from the CI run named in the
+README's results section.
+
+| Parameter | Condition | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|---|
+| Carrier detected | -40 dBm, 3 us pulse | 0 errors | 0 | 0 | 0 | ext |
+| Wake-up, power-down to calibrated first bit | | 50 us max | 29.3 us | 29.3 us | 29.3 us | ext |
+| Decision after a 300 mV step | 1 mV of opposite sign 2 us later, 100 kOhm source | 0 errors | 0 | 0 | 0 | ext |
+| Peak kickback at the 100 kOhm source | | 1.0 mV max | 0.085 mV | 0.057 mV | 0.509 mV | ext |
+| Offset after calibration | mean and 3 sigma of 30 mismatch samples | within +-1.0 mV | -0.38 to +0.46 mV | | | ext |
+| Offset before trim | mean and 3 sigma | | -9.0 to +9.5 mV | | | ext |
+| Trim step and range at the input | | | 0.47 mV, +-14.8 mV | | | ext |
+| Input-referred noise | estimate from .noise, comparator in track | 0.15 mV rms (stretch) | 0.151 mV rms | | | ext, unmet |
+| Analog supply current, power-down | VCCD 1.7 and 1.9 V | 100 nA max | 0.22 nA | 0.19 nA | 0.46 nA | ext |
+| Logic leakage, power-down | VCCD 1.7 to 1.9 V, logic held in reset | | 0.93 to 1.38 nA | 0.90 to 1.33 nA | 3.12 to 4.17 nA | synthesised netlist |
+| Active current, both supplies | calibrated and receiving | 20 uA max | 9.64 uA | | | ext |
+| Bias start-up | within 5% of final current | 10 us max | 1.33 us | 1.41 us | 1.19 us | schematic |
+| RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.00 dB | +0.06 dB | -0.02 dB | model |
+| RF level for a 1 mV envelope step, transistors | | | -50.4 dBm | -50.9 dBm | -49.7 dBm | schematic detector, ext preamplifier |
+| RF_IN amplitude at -40 dBm | | | 59.1 mV | 58.5 mV | 59.6 mV | schematic detector, ext preamplifier |
+| 8-bit pattern at -45 dBm | slow_cold parameters at 0 C | 0 errors (stretch) | | 0 | | model |
+
+## Power-down and wake-up
+
+PD high stops every current path of the analog blocks, holds DOUT low and resets
+trim_search. When PD falls, the bias is within 5% of its final current in about 1.4 us,
+and the logic waits for two clocks of its reset synchroniser and 20 settling clocks
+before it starts the search. The search takes one idle-input decision a clock, MSB
+first, with SEARCH high, which moves the trip point down by half a step. It then drops
+SEARCH, applies the code found plus THR, saturated at 63, and raises READY one clock
+later, so the first rising edge that sees READY high has already made a data decision.
+From the release of PD to the first calibrated bit takes 29.3 us at every corner.
+
+![Wake-up at typical](plots/wakeup.png)
+
+The RF input must be idle (no carrier) from the release of PD until READY rises, because
+every decision of the search is taken as the offset.
+
+## Using THR and recalibration
+
+THR sets the slicing threshold in steps of half a trim step (about 0.5 mV at the
+comparator input) above the calibrated null. THR = 2 puts it at about 1 mV, which a
+-40 dBm carrier clears more than eight times. THR = 0 leaves the residual of the search,
+within half a step of zero, and with the comparator's noise an idle input then reads 1 on
+a large share of the edges, so THR = 0 is for test only.
+
+The trim step follows n kT/q and the offset moves with temperature, so the calibration
+holds only near the temperature at which it ran. Pulse PD, with the RF input idle, before
+the temperature has moved 10 C from the last calibration. A code found at 0 C against
++7.6 mV of offset leaves 0.28 mV at 10 C (drift bench at slow_cold, outside CI).
+
+## Typical curves
+
+Kickback at the detector's 100 kOhm source node against the differential input level, at
+typical and fast_hot. The switches and the equaliser keep it near 0.04 mV up to 30 mV of
+input. Above that the preamplifier's input device that carries the whole tail goes into
+triode, and at fast_hot its Cgd couples 0.5 mV back at 300 mV.
+
+![Kickback against input level](plots/kickback_levels.png)
+
+Offset before and after trim over 30 mismatch samples at typical: sigma 3.09 mV before
+and 0.141 mV after.
+
+![Offset before and after trim](plots/offset.png)
+
+Input-referred noise density at typical, from .noise with the comparator in track. It
+integrates to 0.151 mV rms with the detector, of which the comparator gives 0.125 mV.
+
+![Input-referred noise](plots/noise.png)
+
+Bits in error against RF level through the model with the slow_cold parameters (1000
+PRBS-9 bits a level, `make model-sweep`). The model's noise is the preamplifier's alone,
+so the edge at -51 dBm is sharper than silicon's will be (see the limits below).
+
+![Bits in error against RF level](plots/bit_errors.png)
+
+## Real-number model
+
+`model/tavwake_slicer_model.sv` has the macro's pins, with RF_IN as the peak EMF of the
+50 Ohm source ahead of the match, in volts (a real). It needs `+model_params=FILE`, and
+takes `+model_seed=N` for its noise and `+model_offset_mv=X` for a die's own offset. It
+runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equations are:
+
+| Stage | Equation | Parameters |
+|---|---|---|
+| Match | A = match_gain x EMF | match_gain |
+| Detector | V = detector_gain x Vt ln I0(A / (detector_n x Vt)), Vt = kT/q | detector_gain, detector_n, temperature_c |
+| Envelope dynamics | rises with rise_ns, falls with fall_ns, at most fall_slew_v_us | rise_ns, fall_ns, fall_slew_v_us |
+| Preamplifier | one pole on the input less the trip point | preamp_pole_ns |
+| Trip point | offset_mv + step_mv x (TRIM - 31.5 - SEARCH / 2) | offset_mv, step_mv |
+| Decision | sign of the pole's state plus a Gaussian sample, DOUT after decide_ns | noise_mv, decide_ns |
+| Power | no decisions until wake_ns after PD falls | wake_ns |
+
+| Parameter | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| match_gain | 9.34 | 9.25 | 9.43 |
+| detector_n | 0.99 | 1.06 | 0.86 |
+| detector_gain | 0.328 | 0.385 | 0.237 |
+| rise_ns | 88 | 108 | 67 |
+| fall_ns | 119 | 138 | 101 |
+| preamp_pole_ns | 122 | 144 | 101 |
+| step_mv | 0.466 | 0.431 | 0.515 |
+| noise_mv | 0.097 | 0.088 | 0.110 |
+| wake_ns | 3095 | 4303 | 2194 |
+
+The files `model/typical.params`, `model/slow_cold.params` and `model/fast_hot.params`
+hold these values from the CI run. The law's two parameters are a fit over -60 to -40 dBm
+and carry no meaning one by one (the follower alone would give a gain near 1 and a slope
+factor near 1.4). Outside that range the model extrapolates.
+
+## Logic
+
+trim_search is about 100 cells of sky130_fd_sc_hd. Through the stock OpenROAD flow it
+routes with no violation in a block 64.9 um square, with a worst setup slack of 19.985 ns
+and a worst hold slack of 0.081 ns over the ss_n40C_1v60 and ff_n40C_1v95 corners with a
+5% derate. From the routed netlist it leaks 1.7 nA in power-down at typical.
+
+## Layout
+
+The preamplifier, trim DAC, sampler and latch are drawn. Each has zero DRC errors and an
+LVS match, and the macro is signed off on their extracted netlists.
+
+| Block | Size | Picture |
+|---|---|---|
+| preamp | 85.05 x 92.00 um | ![preamp](plots/layout_preamp.png) |
+| trim_dac | 89.33 x 52.35 um | ![trim_dac](plots/layout_trim_dac.png) |
+| sampler | 23.22 x 18.33 um | ![sampler](plots/layout_sampler.png) |
+| latch | 25.74 x 22.75 um | ![latch](plots/layout_latch.png) |
+
+## Limits of the design
+
+- Noise. The estimate from .noise (0.151 mV rms at typical) misses the 0.15 mV stretch
+  row, and three recorded attempts to raise the sampled nodes' capacitance each broke the
+  kickback row. .noise cannot see the latch regenerate. An S-curve of the latch alone
+  (outside CI) puts its own noise at 0.44 mV rms at the comparator input, so the whole
+  input-referred noise is about 0.46 mV. With THR = 2 an idle input then decides 1 on 1
+  to 2% of the edges, and a receiver should take its bits from more than one decision.
+  This is the first thing to improve.
+- The model's noise is the preamplifier's .noise alone, so the model's bit errors near
+  the threshold are optimistic by the latch's part.
+- Calibration runs only after a power-down, with the RF input idle.
+- Only the four comparator blocks are drawn. The detector, bias and level shifters are
+  schematics in every simulation, with estimated wire loads.
+- The flow times trim_search at 1.6 V and 1.95 V, both outside the supply range.

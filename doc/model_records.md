@@ -1,0 +1,30 @@
+# Model records
+
+These records run the real-number model with the slow_cold parameters
+(`model/slow_cold.params`, 0 C), which the model bench wrote from its block runs at that
+corner. The model's noise is the preamplifier's .noise alone (0.088 mV rms at the input
+at slow_cold), so near the threshold the records are optimistic by the latch's own noise,
+which .noise cannot see.
+
+## Bits in error against RF level
+
+`make model-sweep` sends 1000 PRBS-9 bits at 100 kb/s at each level from -60 to -44 dBm,
+with THR = 2, after a wake-up and calibration, and writes `doc/model_sweep.csv`. A bit is
+in error when any decision from its third clock to its last differs from it. The run
+below is on commit 8613219.
+
+| Level (dBm) | Bits in error of 1000 |
+|---|---|
+| -60 to -53 | 496 (every one is missed) |
+| -52 | 481 |
+| -51 | 50 |
+| -50 to -44 | 0 |
+
+The edge lies between -52 and -50 dBm, 10 dB below the lowest level promised for data
+(-40 dBm). The model bench puts the 1 mV envelope step at -50.3 dBm on the model and
+-50.4 dBm on the transistors at slow_cold, and THR = 2 sets the threshold near 1 mV.
+
+## Long pattern
+
+`make model-long` sends 20000 PRBS-9 bits at -45 dBm and writes `doc/model_long.csv`. On
+commit 8613219 it gave no bit in error and no decision in error (160000 decisions judged).
