@@ -109,9 +109,10 @@ every decision of the search is taken as the offset.
 
 ## Using THR and recalibration
 
-THR sets the slicing threshold in steps of half a trim step (about 0.5 mV at the
-comparator input) above the calibrated null. THR = 2 puts it at about 1 mV, which a
--40 dBm carrier clears more than eight times. THR = 0 leaves the residual of the search,
+THR sets the slicing threshold in trim steps above the calibrated null, one step being
+0.47 mV at the comparator input at typical (0.43 mV at slow_cold, 0.51 mV at fast_hot).
+THR = 2 puts it near 1 mV, which the 8.7 mV envelope of a -40 dBm carrier at typical
+clears more than eight times. THR = 0 leaves the residual of the search,
 within half a step of zero, and with the comparator's noise an idle input then reads 1 on
 a large share of the edges, so THR = 0 is for test only.
 
@@ -141,7 +142,7 @@ integrates to 0.151 mV rms with the detector, of which the comparator gives 0.12
 
 Bits in error against RF level through the model with the slow_cold parameters (1000
 PRBS-9 bits a level, `make model-sweep`). The model's noise is the preamplifier's alone,
-so the edge at -51 dBm is sharper than silicon's will be (see the limits below).
+so the edge near -52 dBm is sharper than silicon's will be (see the limits below).
 
 ![Bits in error against RF level](plots/bit_errors.png)
 

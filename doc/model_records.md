@@ -11,20 +11,21 @@ which .noise cannot see.
 `make model-sweep` sends 1000 PRBS-9 bits at 100 kb/s at each level from -60 to -44 dBm,
 with THR = 2, after a wake-up and calibration, and writes `doc/model_sweep.csv`. A bit is
 in error when any decision from its third clock to its last differs from it. The run
-below is on commit 8613219.
+below is on commit 305e3fe.
 
 | Level (dBm) | Bits in error of 1000 |
 |---|---|
 | -60 to -53 | 496 (every one is missed) |
-| -52 | 481 |
-| -51 | 50 |
-| -50 to -44 | 0 |
+| -52 | 255 |
+| -51 to -44 | 0 |
 
-The edge lies between -52 and -50 dBm, 10 dB below the lowest level promised for data
-(-40 dBm). The model bench puts the 1 mV envelope step at -50.3 dBm on the model and
--50.4 dBm on the transistors at slow_cold, and THR = 2 sets the threshold near 1 mV.
+The edge lies between -53 and -51 dBm, 11 dB below the lowest level promised for data
+(-40 dBm). The model bench puts the 1 mV envelope step at -50.8 dBm on the model and
+-50.9 dBm on the transistors at slow_cold, and THR = 2 sets the threshold two trim
+steps (0.86 mV at slow_cold) above the calibrated null, which the envelope reaches near
+-52 dBm.
 
 ## Long pattern
 
 `make model-long` sends 20000 PRBS-9 bits at -45 dBm and writes `doc/model_long.csv`. On
-commit 8613219 it gave no bit in error and no decision in error (160000 decisions judged).
+commit 305e3fe it gave no bit in error and no decision in error (160000 decisions judged).
