@@ -185,6 +185,13 @@ now. Where the cover is not built yet, the item is on the pending list in
        one device each (230 to 122 transistors). A clean-clone run of commit 1d59007
        with nothing beside it then took 25.0 minutes (127 CPU minutes): receive 16
        minutes a corner, step 5 to 6, active 11, kickback 1, each offset sample about 1.
+       The model, logic and flow benches then added about 26 CPU minutes, and the first
+       clean-clone run with them took 29.6 minutes, with the active bench started 15
+       minutes in and last to end. The suites, the drawn blocks' configurations, the flow
+       (now on one core) and the model bench's simulations run at low priority, so the
+       macro's long benches keep their cores. A clean-clone run of commit 4f0e59d then
+       took 25.4 minutes (153 CPU minutes), with the active bench started 11.5 minutes
+       in.
    * - 17
      - When a carrier stops, the follower turns off and only its 200 nA sink discharges
        about 2 pF, at 0.1 V/us. A -21 dBm pulse kept DOUT at 1 for 5 us after it ended.

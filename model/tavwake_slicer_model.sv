@@ -1,9 +1,8 @@
 // Real-number model of the tavwake-slicer macro for chip-level simulation in Icarus.
-// RF_IN is the peak EMF of the 50 Ohm source ahead of the Q 10 match, in volts. The model
-// follows the signal path as equations (match gain, detector law with its rise and fall,
-// preamplifier pole, offset and trim, input-referred noise) and runs the trim_search RTL
-// itself, so wake-up and calibration behave as on silicon. Every analog parameter is read
-// from a file written by the model bench at one corner (+model_params=FILE).
+// RF_IN is the peak EMF of the 50 Ohm source ahead of the Q 10 match, in volts. The signal
+// path runs as equations (match gain, detector law with its rise and fall, preamplifier
+// pole, offset and trim, noise), and the trim_search RTL itself runs wake-up and calibration.
+// Every analog parameter comes from a file that the model bench writes at one corner.
 
 `timescale 1ns / 1ps
 

@@ -60,16 +60,14 @@ all three corners, outside CI).
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 1d59007 (HOME
-empty), started at 23:49 on 2026-12-25 with nothing else running ("CI run"). "Ext" means
+The figures below come from `bash .ci/run` on a clean clone of commit 4f0e59d (HOME
+empty), started at 04:21 on 2026-12-26 with nothing else running ("CI run"). Since
+that commit only comments, the README and the documents have changed. "Ext" means
 the preamplifier, trim DAC, sampler and latch were simulated from their extracted layouts
 (capacitance only). The detector, bias and level shifters are schematics everywhere.
-Where a row is held at one corner only, the other columns are empty. The recovery row is
-the project's own and runs outside CI. Since that commit the offset bench's sources start
-at 0 (each trial sets them, as before) and a comment in the startup bench changed; a
-second clean-clone run of commit 572cdea gave the same offset, startup and every other
-figure it produced, but its receive bench carried a step-control change that failed and
-was reverted, so the receive rows come from the first run.
+"Model" is the real-number model with the parameters that its bench fitted at that
+corner in the same run. Where a row is held at one corner only, the other columns are
+empty. The recovery and latch noise rows are the project's own and run outside CI.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
@@ -84,26 +82,38 @@ was reverted, so the receive rows come from the first run.
 | logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.38 | 0.90 to 1.33 | 3.12 to 4.17 | CI run |
 | active | active.idd_ua | at most 20 uA | 9.64 | | | CI run, ext |
 | startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.19 | CI run |
+| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.00 (-50.39 dBm) | +0.06 (-50.90 dBm) | -0.02 (-49.65 dBm) | CI run, model against the transistors through the match (preamplifier ext) |
+| model_pattern | model.pattern_errors, 8 bits at -45 dBm, slow_cold parameters at 0 C | 0 bits (stretch) | | 0 | | CI run, model |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 checks, 0 outputs | 0, 0 | | | CI run, Icarus around the model's typical parameters |
+| flow_routing, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns (worst of ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | 0 violations, slack at least 0 | 0, 19.985 ns, 0.081 ns | | | CI run, routed |
+| logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
 | recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext |
 | latch_noise (own, printed) | latch_noise.sampled_mv_rms at SP - SN | printed | 3.56 (0.44 at the input) | 2.24 (0.24) | 5.12 (0.76) | crossings record, ext, outside CI, commit d153db6 |
-| model_agreement, model_pattern | model figures | | | | | pending, no model yet |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | | | | pending, no model yet |
-| flow_routing, flow_setup, flow_hold | flow figures | 0 violations, slack at least 0 | | | | pending, no flow yet |
 
 The noise row is an estimate from .noise with the comparator in track, which cannot see
 the latch regenerate. The latch noise record estimates the latch's own part from an
 S-curve of the latch alone. At typical it reads 3.6 mV rms at the latch input and
 0.44 mV at the comparator input, so the macro's input-referred noise is about 0.46 mV
 rms, well above the 0.15 mV stretch row. With THR = 2 (1 mV) an idle input would then
-decide 1 on 1 to 2% of the clock edges, so this is the first thing to mend.
+decide 1 on 1 to 2% of the clock edges, so this is the first thing to mend. Neither the
+noise row (three recorded attempts in the design failures, best figure 0.151 mV) nor the
+latch's own noise has been improved yet, and the signoff run prints the noise row as an
+unmet stretch row.
+
+The model agrees with the transistors within 0.06 dB at every corner. Its bench puts
+the transistors' RF_IN amplitude at -40 dBm at 59.1, 58.5 and 59.6 mV at typical,
+slow_cold and fast_hot. The planted circuit fault that should move a figure of the model
+and be caught by its row is still missing: four slips of the detector were tried (see the
+design failures), and each was either followed by the model's fit or stopped the model
+bench, which signoff does not count as a catch. It stands on the pending list.
 
 The drawn blocks' own rows, from the same CI run, all pass: the preamplifier's gain, the
 DAC's bit weights, the sampler's hold error and the latch's decision time, each with DRC
 clean and LVS matched. The planted faults are caught there as well (the sampler's missing
-mirror stub by its hold error, the latch's dummy gates by LVS), and the macro's planted
-fault (the sampling switches wired to the comparator inputs) by the kickback row, at
-2.53, 2.11 and 2.87 mV at typical, slow_cold and fast_hot. The run took 25.0 minutes on 8 cores (127 CPU minutes), with
-107 test items passed and none failed.
+mirror stub by its hold error, the latch's dummy gates by LVS), the macro's circuit fault
+(the sampling switches wired to the comparator inputs) by the kickback row, and the logic
+fault (the saturation test on the wrong bit) by the logic bench. The run took 25.4
+minutes on 8 cores (153 CPU minutes), with 202 test items passed and none failed.
 
 Power-down current at fast_hot is 0.46 nA. Until the latch's low-Vt input-pair dummies
 had their outer strips moved from VDDA to TL, they leaked 86 nA there (see the design

@@ -176,7 +176,8 @@ runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equati
 | wake_ns | 3095 | 4303 | 2194 |
 
 The files `model/typical.params`, `model/slow_cold.params` and `model/fast_hot.params`
-hold these values from the CI run. The law's two parameters are a fit over -60 to -40 dBm
+hold these values, written by the CI runs of commits be2f57a and 4f0e59d, which gave the
+same values. The law's two parameters are a fit over -60 to -40 dBm
 and carry no meaning one by one (the follower alone would give a gain near 1 and a slope
 factor near 1.4). Outside that range the model extrapolates.
 
