@@ -85,7 +85,7 @@ README's results section.
 | Analog supply current, power-down | VCCD 1.7 and 1.9 V | 100 nA max | 0.22 nA | 0.19 nA | 0.46 nA | ext |
 | Logic leakage, power-down | VCCD 1.7 to 1.9 V, logic held in reset | | 0.93 to 1.38 nA | 0.90 to 1.33 nA | 3.12 to 4.17 nA | synthesised netlist |
 | Active current, both supplies | calibrated and receiving | 20 uA max | 9.64 uA | | | ext |
-| Bias start-up | within 5% of final current | 10 us max | 1.33 us | 1.41 us | 1.19 us | schematic |
+| Bias start-up | within 5% of final current | 10 us max | 1.33 us | 1.41 us | 1.19 us | ext |
 | RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.00 dB | +0.06 dB | -0.02 dB | model |
 | RF level for a 1 mV envelope step, transistors | | | -50.4 dBm | -50.9 dBm | -49.7 dBm | schematic detector, ext preamplifier |
 | RF_IN amplitude at -40 dBm | | | 59.1 mV | 58.5 mV | 59.6 mV | schematic detector, ext preamplifier |
