@@ -27,16 +27,16 @@ module tavwake_slicer_model (
   real preamp_pole_ns;   // preamplifier output time constant
   real offset_mv;        // input-referred offset at trim code 32 with SEARCH high
   real step_mv;          // trim step at the comparator input
-  real noise_mv;         // input-referred rms noise of one decision
-  real wake_ns;   // analog path settled after PD falls
+  real noise_mv;         // input-referred rms noise of one decision, sampler and latch aside
+  real wake_ns;          // analog path settled after PD falls
   real decide_ns;        // rising CLK to DOUT
   integer seed;
 
   localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
   localparam real STEP_NS = 5.0;
 
-  // Parameter file
-  integer loaded;
+  // Parameter file, each name exactly once
+  logic [12:0] seen;
 
   task automatic load_params(input string path);
     integer fd;
@@ -44,33 +44,35 @@ module tavwake_slicer_model (
     string line;
     logic [8*32-1:0] name;
     real value;
+    integer slot;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
-    loaded = 0;
+    seen = '0;
     while ($fgets(line, fd)) begin
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
       fields = $sscanf(line, "%s %f", name, value);
       if (fields != 2) $fatal(1, "model: unreadable line in %s: %s", path, line);
       case (name)
-        "temperature_c":  temperature_c  = value;
-        "match_gain":     match_gain     = value;
-        "detector_n":     detector_n     = value;
-        "detector_gain":  detector_gain  = value;
-        "rise_ns":        rise_ns        = value;
-        "fall_ns":        fall_ns        = value;
-        "fall_slew_v_us": fall_slew_v_us = value;
-        "preamp_pole_ns": preamp_pole_ns = value;
-        "offset_mv":      offset_mv      = value;
-        "step_mv":        step_mv        = value;
-        "noise_mv":       noise_mv       = value;
-        "wake_ns": wake_ns = value;
-        "decide_ns":      decide_ns      = value;
+        "temperature_c":  begin temperature_c  = value; slot = 0; end
+        "match_gain":     begin match_gain     = value; slot = 1; end
+        "detector_n":     begin detector_n     = value; slot = 2; end
+        "detector_gain":  begin detector_gain  = value; slot = 3; end
+        "rise_ns":        begin rise_ns        = value; slot = 4; end
+        "fall_ns":        begin fall_ns        = value; slot = 5; end
+        "fall_slew_v_us": begin fall_slew_v_us = value; slot = 6; end
+        "preamp_pole_ns": begin preamp_pole_ns = value; slot = 7; end
+        "offset_mv":      begin offset_mv      = value; slot = 8; end
+        "step_mv":        begin step_mv        = value; slot = 9; end
+        "noise_mv":       begin noise_mv       = value; slot = 10; end
+        "wake_ns":        begin wake_ns        = value; slot = 11; end
+        "decide_ns":      begin decide_ns      = value; slot = 12; end
         default: $fatal(1, "model: unknown parameter %0s in %s", name, path);
       endcase
-      loaded = loaded + 1;
+      if (seen[slot]) $fatal(1, "model: %0s given twice in %s", name, path);
+      seen[slot] = 1'b1;
     end
     $fclose(fd);
-    if (loaded != 13) $fatal(1, "model: %0d of 13 parameters in %s", loaded, path);
+    if (seen != '1) $fatal(1, "model: parameters missing in %s (given: %b)", path, seen);
   endtask
 
   string params_path;

@@ -110,7 +110,7 @@ copy missing_params
 broken missing_params "missing parameter file" 'cannot be read' \
   LOGIC_MODEL_PARAMS="$run/nothing.params"
 copy short_params
-broken short_params "parameter file short of a line" 'model: 12 of 13 parameters' \
+broken short_params "parameter file short of a line" 'model: parameters missing' \
   LOGIC_MODEL_PARAMS="$cases/model_params_short.params"
 if copy broken_source "$cases/logic_model_broken_source.patch"; then
   broken broken_source "trim_search that does not compile" 'logic_model_tb does not compile'

@@ -129,6 +129,8 @@ status, _ = run_model("model_level_tb", CASES / "model_params_short.params")
 result(status != 0, "model: a missing parameter stops the run")
 status, _ = run_model("model_level_tb", CASES / "model_params_unknown.params")
 result(status != 0, "model: an unknown parameter stops the run")
+status, _ = run_model("model_level_tb", CASES / "model_params_twice.params")
+result(status != 0, "model: a parameter given twice in place of a missing one stops the run")
 status, _ = run_model("model_level_tb", CASES / "no_such.params")
 result(status != 0, "model: a missing parameter file stops the run")
 
