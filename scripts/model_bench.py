@@ -13,7 +13,7 @@ DETECTOR_DECK = ROOT / "benches/model/detector.sp"
 PREAMP_DECK = ROOT / "benches/model/preamp.sp"
 MODEL_SOURCES = [ROOT / "model/tavwake_slicer_model.sv", ROOT / "rtl/trim_search.sv"]
 
-# The fit never uses a level near the 1 mV step that it is compared on (about -52 dBm).
+# The fit never uses a level near the 1 mV step that it is compared on (about -50 dBm).
 FIT_LEVELS_DBM = [-60.0, -45.0, -40.0]
 DYNAMICS_LEVEL_DBM = -45.0
 SLEW_LEVEL_DBM = -40.0

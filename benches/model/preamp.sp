@@ -143,7 +143,7 @@ end
 let pole_ns = 1e9 / (2 * pi * f_pole)
 set pole_ns = "$&pole_ns"
 
-* output noise over the preamplifier's band, referred to the input by the DC gain
+* output noise of the detector, preamplifier and DAC to 10 GHz, referred to the input by the DC gain
 noise v(outp, outn) vdiff dec 20 1k 10g
 set noise_total = 1e30
 let noise_total = onoise_total

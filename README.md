@@ -149,8 +149,9 @@ finds the RF level for a 1 mV envelope step on the model, by bisection in Icarus
 the transistors, by a bracket of 0.5 dB either side of the model's level, one bisection
 and an interpolation in dB. None of the fit levels lies within 2 dB of the compared
 level, and the bench stops if one does. It prints the difference as rf_1mv_error_db and
-runs the 8-bit pattern at -45 dBm through the model. The model's noise is the
-preamplifier's `.noise` alone, so it leaves out the latch's own noise (see Results).
+runs the 8-bit pattern at -45 dBm through the model. The model's noise is the `.noise`
+of the detector, preamplifier and DAC up to 10 GHz, so it leaves out the sampled nodes'
+kT/C and the latch's own noise (see Results).
 
 The records that CI does not run use the model with the slow_cold parameters:
 `make model-sweep` writes bits in error against RF level into `doc/model_sweep.csv`

@@ -141,8 +141,9 @@ integrates to 0.151 mV rms with the detector, of which the comparator gives 0.12
 ![Input-referred noise](plots/noise.png)
 
 Bits in error against RF level through the model with the slow_cold parameters (1000
-PRBS-9 bits a level, `make model-sweep`). The model's noise is the preamplifier's alone,
-so the edge near -52 dBm is sharper than silicon's will be (see the limits below).
+PRBS-9 bits a level, `make model-sweep`). The model's noise leaves out the sampler and
+the latch, so the edge near -52 dBm is sharper than silicon's will be (see the limits
+below).
 
 ![Bits in error against RF level](plots/bit_errors.png)
 
@@ -209,8 +210,9 @@ LVS match, and the macro is signed off on their extracted netlists.
   input-referred noise is about 0.46 mV. With THR = 2 an idle input then decides 1 on 1
   to 2% of the edges, and a receiver should take its bits from more than one decision.
   This is the first thing to improve.
-- The model's noise is the preamplifier's .noise alone, so the model's bit errors near
-  the threshold are optimistic by the latch's part.
+- The model's noise is the .noise of the detector, preamplifier and DAC, without the
+  sampled nodes' kT/C or the latch, so the model's bit errors near the threshold are
+  optimistic.
 - Calibration runs only after a power-down, with the RF input idle.
 - Only the four comparator blocks are drawn. The detector, bias and level shifters are
   schematics in every simulation, with estimated wire loads.

@@ -2,8 +2,8 @@
 
 These records run the real-number model with the slow_cold parameters
 (`model/slow_cold.params`, 0 C), which the model bench wrote from its block runs at that
-corner. The model's noise is the preamplifier's .noise alone (0.088 mV rms at the input
-at slow_cold), so near the threshold the records are optimistic by the latch's own noise,
+corner. The model's noise is the .noise of the detector, preamplifier and DAC (0.088 mV rms
+at the input at slow_cold), without the sampled nodes or the latch, so near the threshold the records are optimistic by the latch's own noise,
 which .noise cannot see.
 
 ## Bits in error against RF level
