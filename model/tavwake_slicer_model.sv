@@ -109,6 +109,11 @@ module tavwake_slicer_model (
     return a < b ? a : b;
   endfunction
 
+  // Peak EMF of the 50 Ohm source for an available power in dBm, for testbenches
+  function automatic real emf_of_dbm(input real dbm);
+    return $sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (dbm / 10.0));
+  endfunction
+
   function automatic real thermal_voltage();
     return BOLTZMANN_OVER_Q * (temperature_c + 273.15);
   endfunction

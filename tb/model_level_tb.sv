@@ -16,10 +16,6 @@ module model_level_tb;
     .dout(dout), .ready(ready), .trim(trim)
   );
 
-  function automatic real emf_of_dbm(input real dbm);
-    return $sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (dbm / 10.0));
-  endfunction
-
   // Same pulse as the transistor runs: 2.5 us of carrier after idle. The idle time lets a
   // large envelope fall at the sink's slew first.
   task automatic envelope_step(input real dbm, output real step_mv);
@@ -27,7 +23,7 @@ module model_level_tb;
     rf_in = 0.0;
     #20000;
     idle_mv = dut.envelope;
-    rf_in = emf_of_dbm(dbm);
+    rf_in = dut.emf_of_dbm(dbm);
     #2500;
     step_mv = dut.envelope - idle_mv;
   endtask
@@ -59,7 +55,7 @@ module model_level_tb;
     end
 
     $display("rf_1mv_dbm = %0.4f", (low_dbm + high_dbm) / 2.0);
-    $display("rfin_40dbm_mv = %0.3f", 1e3 * dut.match_gain * emf_of_dbm(-40.0));
+    $display("rfin_40dbm_mv = %0.3f", 1e3 * dut.match_gain * dut.emf_of_dbm(-40.0));
     $finish;
   end
 

@@ -19,10 +19,6 @@ module model_pattern_tb;
     .dout(dout), .ready(ready), .trim(trim)
   );
 
-  function automatic real emf_of_dbm(input real dbm);
-    return $sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (dbm / 10.0));
-  endfunction
-
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
   // Run settings
@@ -83,7 +79,7 @@ module model_pattern_tb;
 
     for (index = 0; index < bit_count; index++) begin
       sent = next_bit(index);
-      rf_in = sent ? emf_of_dbm(level_dbm) : 0.0;
+      rf_in = sent ? dut.emf_of_dbm(level_dbm) : 0.0;
       bit_bad = 1'b0;
       for (clock = 0; clock < bit_clocks; clock++) begin
         @(posedge clk);

@@ -151,7 +151,8 @@ below).
 
 `model/tavwake_slicer_model.sv` has the macro's pins, with RF_IN as the peak EMF of the
 50 Ohm source ahead of the match, in volts (a real). It needs `+model_params=FILE`, and
-takes `+model_seed=N` for its noise and `+model_offset_mv=X` for a die's own offset. It
+takes `+model_seed=N` for its noise and `+model_offset_mv=X` for a die's own offset. Its
+function `emf_of_dbm` converts an available power in dBm into the RF_IN value. It
 runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equations are:
 
 | Stage | Equation | Parameters |
