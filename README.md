@@ -60,9 +60,9 @@ all three corners, outside CI).
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 4f0e59d (HOME
-empty), started at 04:21 on 2026-12-26 with nothing else running ("CI run"). Since
-that commit only comments, the README and the documents have changed. "Ext" means
+The figures below come from `bash .ci/run` on a clean clone of commit d6f4027 (HOME
+empty), started at 05:19 on 2026-12-26 with nothing else running ("CI run"). Two earlier
+clean-clone runs (4f0e59d and 1309261) gave the same figures to the last digit. "Ext" means
 the preamplifier, trim DAC, sampler and latch were simulated from their extracted layouts
 (capacitance only). The detector, bias and level shifters are schematics everywhere.
 "Model" is the real-number model with the parameters that its bench fitted at that
@@ -79,9 +79,9 @@ empty. The recovery and latch noise rows are the project's own and run outside C
 | offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma | printed | -9.0 to +9.5 (mean +0.29, sigma 3.09) | | | CI run, ext |
 | noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.151 (comparator 0.125, detector 0.086) | | | CI run, ext; unmet |
 | powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.22 | 0.19 | 0.46 | CI run, ext |
-| logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.38 | 0.90 to 1.33 | 3.12 to 4.17 | CI run |
+| logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.38 | 0.90 to 1.33 | 3.12 to 4.17 | CI run, synthesised netlist on the kit's cells, analog blocks ext |
 | active | active.idd_ua | at most 20 uA | 9.64 | | | CI run, ext |
-| startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.19 | CI run |
+| startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.19 | CI run, ext |
 | model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.00 (-50.39 dBm) | +0.06 (-50.90 dBm) | -0.02 (-49.65 dBm) | CI run, model against the transistors through the match (preamplifier ext) |
 | model_pattern | model.pattern_errors, 8 bits at -45 dBm, slow_cold parameters at 0 C | 0 bits (stretch) | | 0 | | CI run, model |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 checks, 0 outputs | 0, 0 | | | CI run, Icarus around the model's typical parameters |
@@ -112,8 +112,10 @@ DAC's bit weights, the sampler's hold error and the latch's decision time, each 
 clean and LVS matched. The planted faults are caught there as well (the sampler's missing
 mirror stub by its hold error, the latch's dummy gates by LVS), the macro's circuit fault
 (the sampling switches wired to the comparator inputs) by the kickback row, and the logic
-fault (the saturation test on the wrong bit) by the logic bench. The run took 25.4
-minutes on 8 cores (153 CPU minutes), with 202 test items passed and none failed.
+fault (the saturation test on the wrong bit) by the logic bench. The run took 25.1
+minutes on 8 cores (152 CPU minutes), with 203 test items passed and none failed. The
+active bench started 12.3 minutes in and took 11.7 minutes; each receive run took about
+17 minutes and each model bench about 6.
 
 Power-down current at fast_hot is 0.46 nA. Until the latch's low-Vt input-pair dummies
 had their outer strips moved from VDDA to TL, they leaked 86 nA there (see the design
