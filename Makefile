@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/slicer.toml
 CORNER   ?= typical
 
-CELLS    := bias envelope_detector preamp trim_dac sampler latch level_shifter
+CELLS    := bias envelope_detector preamp gain_stage trim_dac sampler latch level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES  := receive step kickback offset noise powerdown active startup
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))

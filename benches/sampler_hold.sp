@@ -1,8 +1,11 @@
 * sampler_hold: the sampler alone, hold error when the switches open
 *
-* OUTP and OUTN sit 8 mV apart (1 mV at the comparator input times the preamp's gain of 8)
-* about the preamp's output common mode of 0.43 V, each through the preamp's 250 kOhm load
-* with its 250 fF. 8 fF on SP and SN stands for the latch's input gate. CLK is at VDDA
+* OUTP and OUTN sit 8 mV apart about the second preamplifier stage's output common mode of
+* 0.49 V, each through that stage's 500 kOhm load with 15 fF (about what its drains, load
+* bars and wires hold). 8 mV is what 0.125 mV at the comparator input gives behind the two
+* stages' gain of about 64, the level of the calibration's last decisions. A larger
+* difference adds mostly a gain error of about 1.5% here, which cannot change a decision's
+* sign. 8 fF on SP and SN stands for the latch's input gate. CLK is at VDDA
 * levels, as out of the level shifter; DECIDED, the latch's flag, rises 20 ns after CLK,
 * so EQ shorts SP and SN once a cycle and the sample at 3 us starts from an equalised pair.
 *
@@ -16,20 +19,20 @@
 * A pair that did not track OUTP and OUTN before the edge (within 1 mV), or that follows their
 * 50 mV move at 3.008 us by more than 2 mV before EQ fires at 3.02 us, prints no hold_error_mv.
 
-.param vcm = 0.43
+.param vcm = 0.49
 .param vd = 8m
 .param tedge = 3u
 .csparam vhalf = {vdd/2}
 
 vdda vdda 0 {vdd}
 
-* preamp outputs; OUTP and OUTN both move by 50 mV at 3.008 us, when the switches must be open
+* second stage's outputs; OUTP and OUTN both move by 50 mV at 3.008 us, when the switches must be open
 vop op 0 pwl(0 {vcm + vd/2} {tedge + 8n} {vcm + vd/2} {tedge + 9n} {vcm + vd/2 + 0.05})
 von on 0 pwl(0 {vcm - vd/2} {tedge + 8n} {vcm - vd/2} {tedge + 9n} {vcm - vd/2 + 0.05})
-rop op outp 250k
-ron on outn 250k
-cop outp 0 250f
-con outn 0 250f
+rop op outp 500k
+ron on outn 500k
+cop outp 0 15f
+con outn 0 15f
 
 * the latch's input gates
 csp sp 0 8f
