@@ -7,10 +7,11 @@ after each power-down the macro calibrates its own offset before it raises READY
 
 A thick-oxide NMOS source follower in weak inversion rectifies the carrier into a DC
 step, and an identical replica with no RF sets the reference. Each has a sink of about
-1.2 uA, so its output falls back from a strong envelope within about a microsecond. A resistively loaded PMOS preamplifier
-amplifies the difference by about 8, a 6-bit current DAC in its loads trims the offset,
-and a dynamic latch decides on each rising clock edge. Sampling switches sit between the
-preamplifier and the latch. They open before the latch fires, and once the latch has
+1.2 uA, so its output falls back from a strong envelope within about a microsecond. A
+resistively loaded PMOS preamplifier of two stages amplifies the difference by about 64,
+a 6-bit current DAC in the first stage's loads trims the offset, and a dynamic latch
+decides on each rising clock edge. Sampling switches sit between the preamplifier's second
+stage and the latch. They open before the latch fires, and once the latch has
 decided, its sampled nodes are shorted together and released just before the switches
 close again. The latch therefore never kicks the detector's high-impedance node, and each
 sample starts without memory of the last one. This is technique II of Figueiredo and
@@ -18,12 +19,12 @@ Vital, "Kickback Noise Reduction Techniques for CMOS Latched Comparators" (IEEE
 Transactions on Circuits and Systems II, July 2006), Section III-C.
 
 ```
- RF_IN --||--+--[envelope_detector]---INP--+                      CLK, PD (level shifted)
-   Cc        |   source follower, 1 pF     | 1 pF                       |
-            Rb   replica (no RF), 1 pF ---INN--+ 1 pF                   v
-                                           [preamp]--OUTP/OUTN-->[sampler]-->[latch]--> DOUT
-                                              ^ 250 fF each          ^ equalise   | decided
-                           [bias] ------------+                      +------------+
+ RF_IN --||--+--[envelope_detector]---INP--+                          CLK, PD (level shifted)
+   Cc        |   source follower, 1 pF     | 1 pF                               |
+            Rb   replica (no RF), 1 pF ---INN--+ 1 pF                           v
+                                           [preamp]--OUTP/OUTN--[gain_stage]-->[sampler]-->[latch]--> DOUT
+                                              ^ 250 fF each                     ^ equalise   | decided
+                           [bias] ------------+                                 +------------+
                       beta multiplier         |
                       + start-up          [trim_dac] <-- TRIM[5:0], SEARCH -- [trim_search] <-- DOUT, CLK, PD, THR
                                                                                   --> READY
@@ -236,20 +237,21 @@ strong pulse raised: `scripts/outside_ci.sh recovery typical prf_strong_dbm=-10`
 
 ## Layout
 
-The preamplifier, trim DAC, sampler and latch are drawn by one short Magic Tcl script
-each in `layout/`, and `make layout` writes their GDS into `build/layout/`. The
-preamplifier's input pair is in common centroid with dummies and its loads are
-interdigitated. The DAC's units form one common-centroid array inside a dummy ring, and
+The preamplifier's two stages, trim DAC, sampler and latch are drawn by one short Magic
+Tcl script each in `layout/`, and `make layout` writes their GDS into `build/layout/`. In
+each preamplifier stage the input pair is in common centroid with dummies and the loads
+are interdigitated. The DAC's units form one common-centroid array inside a dummy ring, and
 each unit and each dummy is one W=1.5, L=12 device (122 extracted transistors). The
 sampling switches and their dummies are mirrored about the sampler's axis with the
 equaliser on it, and the latch's pairs are mirrored with dummies. Each block has its own
 configuration of kind analog (`signoff/NAME.toml`) with DRC, LVS, extraction and one row
-on the block alone, and the macro's configuration simulates the four extracted netlists
+on the block alone, and the macro's configuration simulates the five extracted netlists
 (capacitance only). `make datasheet` draws the pictures below from the GDS with KLayout.
 
 | Block | Row on the block alone | Picture |
 |---|---|---|
 | preamp | differential gain, at least 6 | `doc/plots/layout_preamp.png` |
+| gain_stage | differential gain, at least 6 | `doc/plots/layout_gain_stage.png` |
 | trim_dac | each bit within 0.1 LSB of its binary weight | `doc/plots/layout_trim_dac.png` |
 | sampler | error added to 8 mV when the switches open, within 0.8 mV | `doc/plots/layout_sampler.png` |
 | latch | LCLK to DECIDED at 1 mV, at most 20 ns | `doc/plots/layout_latch.png` |
@@ -258,9 +260,9 @@ on the block alone, and the macro's configuration simulates the four extracted n
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (bias, envelope_detector, preamp, trim_dac, sampler, latch, level_shifter) |
+| `xschem/` | leaf cells (bias, envelope_detector, preamp, gain_stage, trim_dac, sampler, latch, level_shifter) |
 | `spice/` | hand-written levels above them (comparator, crossings, tavwake_slicer) |
-| `layout/` | Magic Tcl scripts of the drawn blocks (preamp, trim_dac, sampler, latch) |
+| `layout/` | Magic Tcl scripts of the drawn blocks (preamp, gain_stage, trim_dac, sampler, latch) |
 | `rtl/` | trim_search in SystemVerilog and its build |
 | `model/` | the real-number model of the macro and its generated parameter files |
 | `flow/` | OpenROAD flow set-up of trim_search: configuration, constraints, per-corner timing script and leakage deck |

@@ -112,9 +112,16 @@ run that showed it is named where it matters.
   gives 3.56 mV rms at SP - SN at typical, 0.44 mV at the comparator input through the
   preamplifier's gain of 8.2. The latch integrates for about 300 ps on X and D nodes of a
   few femtofarads, so the kT/C of its reset switches (1.37 mV on X, 0.82 mV on D) and the
-  channel noise of its small devices each refer back to 2 to 3 mV. No fix has been tried
-  yet. More gain ahead of the latch, or a latch that integrates longer on larger nodes,
-  would reduce it, at a cost in current and kickback.
+  channel noise of its small devices each refer back to 2 to 3 mV. Fix: a second
+  resistively loaded PMOS stage (gain_stage) between the first stage and the sampler, with
+  a gain of 8.3, 9.6 and 6.7 at typical, slow_cold and fast_hot on its own extracted
+  layout, for 2 uA more. The latch's part now reaches the input divided by about 64
+  instead of 8, so the same 3.56 mV is about 0.055 mV there at typical. The stage also
+  isolates the sampler from the detector: extracted kickback fell from 0.085, 0.057 and
+  0.509 mV to 0.020, 0.012 and 0.101 mV, and the noise row's .noise figure from 0.151 to
+  0.098 mV at typical (`signoff sim signoff/slicer.toml kickback -j 3` and `... noise
+  --corner typical` on commit ad88c9c). A latch sized for noise was not tried, because 40 fF
+  more on SP and SN had already cost 2.88 mV of kickback at fast_hot.
 
 ## Layout
 
@@ -223,8 +230,36 @@ run that showed it is named where it matters.
      slope factor again ran to the end of its range.
   4. The sink at 1 unit (the multiplier left at its default). The -60 dBm step came out
      negative and the bench stopped.
-  A slip that moves the detector away from the shape of its law between -60 and -45 dBm
-  without stopping the bench is still to be found.
+  Seven more slips were run the same way on commit 77bf002, each on a copy:
+  5. The sink at 480 units (an extra digit). The steps fell about three times and the
+     compared level came to -45.3 dBm, within 2 dB of a fit level, which stops the bench.
+  6. The follower at W=1 in place of W=10. The steps grew exactly as square law (31.5
+     and 3.16 times between the levels), the slope factor ran to the end of its range
+     and the bench stopped.
+  7. The filter MIM at 2.22 um a side (10 fF). The fit followed, with the rise at 41 ns
+     in place of 88 ns, and the model agreed within 0.011 dB.
+  8. The gate bias resistors at L=2.5 in place of L=250. Square law again, and the slope
+     factor at the end of its range.
+  9. The sink at 2 and at 3 units. Both stopped on the slope factor, and at 2 units the
+     fall after the -45 dBm pulse was not over within the run.
+  10. The filter MIM at 222 um long (10 pF). The rise moved from 88 to 458 ns and the fall
+     from 119 to 502 ns, and the model agreed within 0.006 dB.
+  11. Attempt 2 again with the bench allowed to end its fit at the square-law end of the
+     slope factor's range. The fit's worst residual at its own levels was 1.76, 0.01 and
+     0.05 dB at typical, slow_cold and fast_hot, and the model agreed within 0.23, 0.19
+     and 0.84 dB. The 1.76 dB at typical comes from a 2 uV step at -60 dBm, which is
+     below what the transient resolves, so no row was built on it.
+  The model is refitted at every corner from the same detector runs that it is compared
+  with, and its law spans square law at small amplitudes to linear growth at large ones.
+  Every slip that left the detector working moved the model's figures (rise, fall, slope
+  factor, gain) and the model followed it. The others stopped the bench, which signoff
+  does not count as a catch. A slip that the model row can catch has not been found, and
+  the item stays on the pending list.
+- The second preamplifier stage leaves the sampler's planted layout fault uncaught. With
+  the sampler's bench driven as that stage drives it (500 kOhm with 15 fF), the unmirrored
+  stub moves the held difference to -0.46 to -0.56 mV, against -0.06 to -0.10 mV without
+  it, inside the row's 0.8 mV. Behind a gain of about 64 that is under 10 uV at the
+  comparator input, so the slip no longer harms the macro. It stays listed as a miss.
 - The first slow_cold parameter file of the model came from a run of the model bench
   outside signoff, where ngspice read the kit's models without the HSPICE compatibility
   mode that signoff's `.spiceinit` sets (`ngbehavior=hsa`). The detector's -40 dBm step
