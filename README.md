@@ -85,6 +85,7 @@ empty. The recovery and latch noise rows are the project's own and run outside C
 | model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.00 (-50.39 dBm) | +0.06 (-50.90 dBm) | -0.02 (-49.65 dBm) | CI run, model against the transistors through the match (preamplifier ext) |
 | model_pattern | model.pattern_errors, 8 bits at -45 dBm, slow_cold parameters at 0 C | 0 bits (stretch) | | 0 | | CI run, model |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 checks, 0 outputs | 0, 0 | | | CI run, Icarus around the model's typical parameters |
+| cal_typical, cal_slow_cold, cal_fast_hot (own) | calibration.cal_3sigma_mv_CORNER, worse of mean +- 3 sigma of 500 wake-ups | within +-1.0 mV | -1.23 | -0.86 | +1.83 | `signoff sim signoff/slicer.toml calibration --corner typical`, commit b73731b, Icarus around each corner's model parameters with the whole noise of record; typical and fast_hot unmet |
 | flow_routing, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns (worst of ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | 0 violations, slack at least 0 | 0, 19.985 ns, 0.081 ns | | | CI run, routed |
 | logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
 | recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext |
@@ -99,6 +100,15 @@ decide 1 on 1 to 2% of the clock edges, so this is the first thing to mend. Neit
 noise row (three recorded attempts in the design failures, best figure 0.151 mV) nor the
 latch's own noise has been improved yet, and the signoff run prints the noise row as an
 unmet stretch row.
+
+The noise also reaches the trim code, because the search keeps or drops each bit on one
+decision. The calibration bench runs 500 wake-ups in the model at each corner with the
+whole noise of record (0.47, 0.28 and 0.78 mV rms), and its own rows miss the 1 mV limit
+at typical and fast_hot. With the target of 0.15 mV at typical and 0.20 mV at slow_cold
+and fast_hot, it reads -0.61, -0.71 and -0.74 mV (crossings record, section Calibration
+under the whole noise). Without noise it reads 0.43 to 0.46 mV, and up to 46 of the 500
+dies end one code off, because the model's preamplifier pole has not quite settled from
+the previous trial's DAC change when the next decision is made.
 
 The model agrees with the transistors within 0.06 dB at every corner. Its bench puts
 the transistors' RF_IN amplitude at -40 dBm at 59.1, 58.5 and 59.6 mV at typical,
@@ -173,6 +183,17 @@ and once with the noise, where a neighbouring code is accepted only if its bound
 within 3 sigma of the offset. `tb/logic_reset_tb.sv` counts every output that is unknown
 after PD and after its release. The planted fault (the saturation test on the wrong bit
 of the sum) makes the logic bench fail.
+
+The calibration bench (`scripts/calibration_bench.sh`, a command bench with no corners)
+runs `tb/calibration_tb.sv` around the model once for each corner's parameter file, with
+the model's noise replaced by that corner's whole input-referred noise from
+`model/whole_noise.txt`. It spreads 500 die offsets uniformly over the trip points of codes
+2 to 61, and after each wake-up takes the residual as the die's offset less the trip point
+of the final code with THR = 0. It prints for each corner the mean, 3 sigma about the mean,
+the worst residual, the number of codes more than one code from a noiseless search, and
+`cal_3sigma_mv_CORNER`, the worse of mean + 3 sigma and mean - 3 sigma. The whole-noise
+file holds the figures of record until a bench in CI measures them. `tests/calibration.sh`
+checks the figures on round parameters with known answers and on broken inputs.
 
 `make flow` (`bash scripts/flow.sh`) takes trim_search through the stock
 OpenROAD-flow-scripts flow on sky130hd in about 4 minutes on one core, at low priority. It
@@ -268,6 +289,6 @@ on the block alone, and the macro's configuration simulates the four extracted n
 | `benches/` | ngspice decks, one for each figure of the specification; `benches/model/` holds the model bench's block decks and `benches/datasheet/` the datasheet's own |
 | `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration for records outside CI |
-| `scripts/` | generators (trim_dac schematic, logic netlist), the model bench, the flow script, the logic bench and the datasheet plots |
+| `scripts/` | generators (trim_dac schematic, logic netlist), the model bench, the flow script, the logic and calibration benches and the datasheet plots |
 | `tests/` | the project's own tests; `tests/cases/` holds their inputs |
 | `doc/` | the datasheet, design review, design failures, the crossings record, the model records and the plots (`doc/plots/`) |

@@ -265,3 +265,52 @@ only about 300 ps before its cross-coupled pairs take over, and its X and D node
 few femtofarads, so both its channel noise and the kT/C left by its reset switches refer
 back to several millivolts at its input. A gain of 8 ahead of it does not make that
 small.
+
+## Calibration under the whole noise
+
+trim_search keeps or drops each bit on one idle-input decision, so the comparator's noise
+reaches the code. The calibration bench (`scripts/calibration_bench.sh`, a command bench
+of the macro's configuration with rows of our own) runs the search inside the
+real-number model at each corner's parameters, with the model's noise replaced by the
+whole input-referred noise of one decision. The die offsets (500 a corner, fixed seeds)
+are spread uniformly over the trip points of codes 2 to 61. After each wake-up the bench
+takes the residual as the die's offset less the trip point of the final code with
+THR = 0 and SEARCH low, step_mv (code - 31.5), and it checks that the model agrees on
+that trip point. The row's figure is the worse of mean + 3 sigma and mean - 3 sigma,
+signed. A far code is one more than a code away from the code that a noiseless search
+with a settled DAC would find.
+
+Each run is on commit b73731b. The noise of record comes from `model/whole_noise.txt`
+(`signoff sim signoff/slicer.toml calibration --corner typical`, 28 CPU seconds). The
+target and the run without noise use the same script with the noise file replaced, for
+example `CAL_NOISE_FILE=<(printf 'typical 0.15\nslow_cold 0.20\nfast_hot 0.20\n') bash
+scripts/calibration_bench.sh`.
+
+| Whole noise (typical, slow_cold, fast_hot) | Corner | Noise | Mean | 3 sigma about the mean | Figure | Worst residual | Far codes |
+|---|---|---|---|---|---|---|---|
+| of record | typical | 0.47 mV | -0.005 mV | 1.22 mV | -1.23 mV | +1.31 mV | 39 |
+| | slow_cold | 0.28 mV | -0.004 mV | 0.85 mV | -0.86 mV | -0.92 mV | 11 |
+| | fast_hot | 0.78 mV | +0.025 mV | 1.81 mV | +1.83 mV | -2.39 mV | 98 |
+| target | typical | 0.15 mV | -0.007 mV | 0.61 mV | -0.61 mV | -0.63 mV | 0 |
+| | slow_cold | 0.20 mV | -0.011 mV | 0.70 mV | -0.71 mV | -0.76 mV | 3 |
+| | fast_hot | 0.20 mV | -0.007 mV | 0.73 mV | -0.74 mV | -0.70 mV | 0 |
+| none | typical | 0 | +0.013 mV | 0.41 mV | +0.43 mV | +0.35 mV | 0 |
+| | slow_cold | 0 | +0.008 mV | 0.42 mV | +0.42 mV | -0.42 mV | 0 |
+| | fast_hot | 0 | +0.012 mV | 0.44 mV | +0.46 mV | -0.29 mV | 0 |
+
+With the noise of record the typical and fast_hot rows miss the 1 mV limit, and at the
+target every corner meets it with 0.26 mV or more to spare. With 500 wake-ups the
+figure carries about 3% of statistical spread. Model seeds 1 to 4 (die seeds 11 to 14)
+at typical and 0.47 mV gave magnitudes of 1.17 to 1.38 mV with 200 wake-ups and 1.20 to
+1.32 mV with 500 (`vvp -n build/calibration_bench/calibration_tb.vvp
++model_params=model/typical.params +model_seed=S +die_seed=S+10 +whole_noise_mv=0.47
++wakeups=N` on the bench's image, commit b73731b).
+
+Without noise the residual should stay within half a step (0.23, 0.22 and 0.26 mV), but
+25, 46 and 11 of the 500 dies end one code off and the worst residual reaches 0.76, 0.98
+and 0.57 of a step. The model's preamplifier pole (122, 144 and 101 ns) still holds
+1.7%, 3.1% and 0.7% of a trial's DAC change at the rising edge that decides on it,
+500 ns after the code moved. The second trial moves the code by 16 steps, so its
+decision sees up to 0.12, 0.21 and 0.06 mV of the previous code, and the search has no
+redundancy to undo a wrong bit. These errors are part of every figure above. Whether
+the transistors settle as slowly has not been checked.
