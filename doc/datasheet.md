@@ -7,21 +7,21 @@ envelope with a calibrated threshold once per 1 MHz clock and returns the sliced
 power-down, and after every power-down it trims its own offset before it raises READY.
 
 A thick-oxide NMOS source follower in weak inversion rectifies the carrier, and a replica
-with no RF sets the reference. A resistively loaded PMOS preamplifier amplifies the
-difference by about 8, a 6-bit current DAC in its loads trims the offset, and a StrongARM
-latch decides on each rising clock edge. Sampling switches sit between the preamplifier
-and the latch. They open before the latch fires, and once the latch has decided its
+with no RF sets the reference. A resistively loaded PMOS preamplifier of two stages
+amplifies the difference by about 64, a 6-bit current DAC in the first stage's loads trims
+the offset, and a StrongARM latch decides on each rising clock edge. Sampling switches sit
+between the second stage and the latch. They open before the latch fires, and once the latch has decided its
 sampled nodes are shorted and released just before the switches close again, so the
 latch never kicks the detector's high-impedance output. A small logic block (trim_search)
 runs the offset search after each power-down.
 
 ```
- RF_IN --||--+--[envelope_detector]---INP--+                      CLK, PD (level shifted)
-   Cc        |   source follower, 1 pF     | 1 pF                       |
-            Rb   replica (no RF), 1 pF ---INN--+ 1 pF                   v
-                                           [preamp]--OUTP/OUTN-->[sampler]-->[latch]--> DOUT
-                                              ^ 250 fF each          ^ equalise   | decided
-                           [bias] ------------+                      +------------+
+ RF_IN --||--+--[envelope_detector]---INP--+                          CLK, PD (level shifted)
+   Cc        |   source follower, 1 pF     | 1 pF                               |
+            Rb   replica (no RF), 1 pF ---INN--+ 1 pF                           v
+                                           [preamp]--OUTP/OUTN--[gain_stage]-->[sampler]-->[latch]--> DOUT
+                                              ^ 250 fF each                     ^ equalise   | decided
+                           [bias] ------------+                                 +------------+
                       beta multiplier         |
                       + start-up          [trim_dac] <-- TRIM[5:0], SEARCH -- [trim_search] <-- DOUT, CLK, PD, THR
                                                                                   --> READY
