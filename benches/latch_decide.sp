@@ -1,10 +1,11 @@
-* latch_decide: the latch alone, decision time at 1 mV
+* latch_decide: the latch, its inputs held by the sampler, decision time at 1 mV
 *
-* SP and SN sit 1 mV apart about 0.45 V (the preamp's 0.43 V output common mode plus the
-* sampler's hold step), each held as the sampler holds them: 20 fF, recharged through
-* 1 MOhm between decisions, so the latch's own kickback on them counts. LCLK comes at
-* VDDA levels with 0.5 ns edges; SP is above SN for the edge at 1 us and below it for
-* the edge at 2 us. DOUT_A drives 5 fF (the level shifter), DECIDED 3 fF (the sampler).
+* OUTP and OUTN sit 1 mV apart about the preamp's 0.43 V output common mode, each from a
+* 10 kOhm source, and the sampler holds SP and SN for the latch as in the macro, with the
+* comparator's wire estimates, so the latch's own kickback on them counts. CLK comes at
+* VDDA levels with 0.5 ns edges and the sampler makes LCLK from it. OUTP is above OUTN
+* for the edge at 1 us and below it for the edge at 2 us. DOUT_A drives 5 fF (the level
+* shifter).
 *
 * Figures:
 *   decide_p_ns, decide_n_ns  LCLK rising through VDDA/2 to DECIDED rising through VDDA/2,
@@ -12,25 +13,31 @@
 *   decide_ns                 the longer of the two, judged; printed only when DOUT_A
 *                             reads 1 after the first decision and 0 after the second
 
-.param vcm = 0.45
+.param vcm = 0.43
 .param vd = 1m
 .csparam vhalf = {vdd/2}
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
 
-vsp sp_src 0 pwl(0 {vcm + vd/2} 1.5u {vcm + vd/2} 1.501u {vcm - vd/2})
-vsn sn_src 0 pwl(0 {vcm - vd/2} 1.5u {vcm - vd/2} 1.501u {vcm + vd/2})
-rsp sp_src sp 1meg
-rsn sn_src sn 1meg
-csp sp 0 20f
-csn sn 0 20f
+vsp outp_src 0 pwl(0 {vcm + vd/2} 1.5u {vcm + vd/2} 1.501u {vcm - vd/2})
+vsn outn_src 0 pwl(0 {vcm - vd/2} 1.5u {vcm - vd/2} 1.501u {vcm + vd/2})
+rsp outp_src outp 10k noisy=0
+rsn outn_src outn 10k noisy=0
 
-vlclk lclk 0 pulse(0 {vdd} 1u 0.5n 0.5n 499.5n 1u)
+vclk clk 0 pulse(0 {vdd} 1u 0.5n 0.5n 499.5n 1u)
 
+xsam vdda 0 outp outn sp sn clk decided lclk sampler
 xl vdda 0 sp sn lclk pd dout_a decided latch
 cdout dout_a 0 5f
-cdec decided 0 3f
+
+* wire estimates, as in the comparator
+cw_outp    outp    0 3f
+cw_outn    outn    0 3f
+cw_sp      sp      0 2f
+cw_sn      sn      0 2f
+cw_lclk    lclk    0 2f
+cw_decided decided 0 2f
 
 .control
 set num_threads=1

@@ -3,7 +3,20 @@
 * The known comparator with DECIDED that never rises.
 .option seed=1
 .subckt latch VDDA VSS SP SN LCLK PD DOUT_A DECIDED
-voffset SP spo dc 0 trrandom(2 25n 6n 2m 0)
+voffset SP spo dc 0 trrandom(2 {period} {reset_draw} 2m 0)
 bout DOUT_A VSS v = v(spo, SN) > 0 ? v(VDDA, VSS) : 0
 rdec DECIDED VSS 1meg
+tmid LCLK VSS lclk_late VSS z0=50 td=1.5n
+rmid lclk_late VSS 50
+bdn dn VSS v = v(lclk_late, VSS)/2
+bdp dp VSS v = v(lclk_late, VSS)/2
+.ends
+.subckt sampler VDDA VSS OUTP OUTN SP SN CLK DECIDED LCLK
+rsp OUTP SP 1k noisy=0
+rsn OUTN SN 1k noisy=0
+csp SP VSS 10f
+csn SN VSS 10f
+tclk CLK VSS lclk_late VSS z0=50 td=4n
+rclk lclk_late VSS 50
+blclk LCLK VSS v = v(lclk_late, VSS)
 .ends
