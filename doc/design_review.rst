@@ -228,12 +228,15 @@ now. Where the cover is not built yet, the item is on the pending list in
      - The noise figure leaves out the latch's own noise, because .noise runs with the
        comparator in track and the devices are silent in transient.
      - serious for the noise figure (a stretch row)
-     - The latch noise bench, an S-curve of the latch alone with channel noise of
-       gamma 4kT (gm + gds) and the reset switches' kT/C injected in transient. No
-       design change yet.
-     - The latch noise record at three corners (3.56, 2.24 and 5.12 mV at the latch
-       input, 0.44, 0.24 and 0.76 mV at the comparator input), its stand-in cases and a
-       deck in which the same injection into a conductance on 10 fF gives kT/C.
+     - The input_noise bench in CI: the comparator's .noise in track, and an S-curve of
+       the latch, held by the sampler as in the macro, with channel noise of
+       gamma 4kT (gm + gds) and the reset switches' kT/C injected in transient, referred
+       through the gain that the bench measures. Its rows (0.15 mV at typical, 0.20 mV at
+       slow_cold and fast_hot) are pending. No design change yet.
+     - The input_noise bench at three corners (0.51, 0.36 and 0.57 mV, of which the
+       latch gives 0.48, 0.33 and 0.54 mV), its stand-in cases run through the bench's
+       command, the latch deck's stand-in cases, and a deck in which the same injection
+       into a conductance on 10 fF gives kT/C.
    * - 21
      - The DAC's units (W=1.5, L=12) and the bias's VBN diode (1.5/6) sit in different
        length bins of the kit's model, so the DAC step follows process more than it did

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The whole input-noise bench on stand-in cells, and the wire estimates that the latch's benches copy
+# The whole input-noise bench on stand-in cells, the S-curve scatter and the wire estimates that the latch's benches copy
 #
 # Each case (tests/cases/input_noise_*.spice) is the cell netlist for scripts/input_noise.sh
 # and names the figures it must give ("* expect: NAME = VALUE TOLERANCE"), or
@@ -38,6 +38,25 @@ for bench in latch_noise latch_decide; do
   done
   result $ok "wires_$bench"
 done
+
+# S-curve scatter. With a sigma far below the spacing only the level at the trip point
+# reads p = 1/2, whose term has variance 1/720 at 10 decisions, so the scatter is
+# sqrt(pi/720) times that level's width: 0.9333 mV at the centre, 1.0667 mV one level up.
+scatter_case() {
+  local name=$1 expected=$2
+  shift 2
+  got=$(python3 scripts/scurve_scatter.py "$@" 2>/dev/null | sed -n 's/^scatter_mv = //p')
+  if [ -n "$expected" ]; then
+    awk -v g="$got" -v v="$expected" 'BEGIN { d = g - v; if (d < 0) d = -d; exit !(g != "" && d <= 1e-4) }'
+  else
+    [ -z "$got" ]
+  fi
+  result $? "$name"
+}
+scatter_case scatter_centre 0.06165 --sigma-mv 0.001 --trip-mv 0 --repeats 10
+scatter_case scatter_off_centre 0.07047 --sigma-mv 0.001 --trip-mv 0.9333333 --repeats 10
+scatter_case scatter_no_sigma ""
+scatter_case scatter_garbled_sigma "" --sigma-mv three
 
 # copy of the project with the stand-in noise devices
 root=$out/root

@@ -67,7 +67,9 @@ the preamplifier, trim DAC, sampler and latch were simulated from their extracte
 (capacitance only). The detector, bias and level shifters are schematics everywhere.
 "Model" is the real-number model with the parameters that its bench fitted at that
 corner in the same run. Where a row is held at one corner only, the other columns are
-empty. The recovery and latch noise rows are the project's own and run outside CI.
+empty. The recovery row is the project's own and runs outside CI. The input noise rows are
+the project's own and run in CI, but they came after the CI run, so their figures are from
+`signoff sim` runs of commit 6405fe5.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
@@ -88,17 +90,20 @@ empty. The recovery and latch noise rows are the project's own and run outside C
 | flow_routing, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns (worst of ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | 0 violations, slack at least 0 | 0, 19.985 ns, 0.081 ns | | | CI run, routed |
 | logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
 | recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext |
-| latch_noise (own, printed) | latch_noise.sampled_mv_rms at SP - SN | printed | 3.56 (0.44 at the input) | 2.24 (0.24) | 5.12 (0.76) | crossings record, ext, outside CI, commit d153db6 |
+| input_noise, input_noise_extremes (own) | input_noise.input_mv_rms, comparator in track from .noise and latch from an S-curve, referred through the measured gain | at most 0.15 mV at typical, 0.20 mV at slow_cold and fast_hot | 0.507 (latch 0.483, comparator 0.151) | 0.357 (0.327, 0.143) | 0.565 (0.541, 0.163) | signoff sim, commit 6405fe5, ext; unmet, pending |
 
 The noise row is an estimate from .noise with the comparator in track, which cannot see
-the latch regenerate. The latch noise record estimates the latch's own part from an
-S-curve of the latch alone. At typical it reads 3.6 mV rms at the latch input and
-0.44 mV at the comparator input, so the macro's input-referred noise is about 0.46 mV
-rms, well above the 0.15 mV stretch row. With THR = 2 (1 mV) an idle input would then
-decide 1 on 1 to 2% of the clock edges, so this is the first thing to mend. Neither the
-noise row (three recorded attempts in the design failures, best figure 0.151 mV) nor the
-latch's own noise has been improved yet, and the signoff run prints the noise row as an
-unmet stretch row.
+the latch regenerate. The input_noise bench adds the latch's own noise, from an S-curve of
+the latch with its device noise injected in transient and its inputs held by the sampler
+as in the macro, referred to the input through the gain that the same bench measures. At
+typical the latch reads 3.9 mV rms at SP - SN and 0.48 mV at the comparator input, so the
+macro's input-referred noise is 0.51 mV rms, well above the 0.15 mV target. The latch's
+part carries about 16% of statistical scatter from its 150 decisions, and the bench takes
+3 to 4 CPU minutes a corner (see the crossings record). With THR = 2 (1 mV) an idle input would then decide 1 on
+about 2% of the clock edges, so this is the first thing to mend. Neither the noise row
+(three recorded attempts in the design failures, best figure 0.151 mV) nor the latch's
+own noise has been improved yet. The signoff run prints the noise row as an unmet
+stretch row, and both input noise rows are on the pending list.
 
 The model agrees with the transistors within 0.06 dB at every corner. Its bench puts
 the transistors' RF_IN amplitude at -40 dBm at 59.1, 58.5 and 59.6 mV at typical,
@@ -227,8 +232,8 @@ On a fresh machine two commands do all the set-up and runs:
 | `make model-sweep`, `make model-long` | the model's records of bits in error against RF level and of a long pattern, into `doc/` |
 | `make datasheet` | runs the datasheet's benches into `build/datasheet/` (about 27 CPU minutes, the offset samples on two cores) and draws the PNGs and their captions into `doc/plots/` |
 
-The records that are too long for CI (the recovery case, the drift case, the latch's own noise and the
-crossings of the supply, temperature and passive ranges) run from
+The records that are too long for CI (the recovery case, the drift case and the crossings
+of the supply, temperature and passive ranges) run from
 `crossings/crossings.toml`, for example
 `signoff sim crossings/crossings.toml recovery --corner slow_cold`, and are kept in
 `doc/crossings.md`. Recovery from the absolute maximum runs the recovery bench with its

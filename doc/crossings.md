@@ -214,10 +214,13 @@ voltages above has moved by more than 0.02 V since.
 
 ngspice's devices are silent in transient, and .noise cannot follow a latch while it
 regenerates, so the noise row's figure (from .noise with the comparator in track) leaves
-out the latch's own noise. `benches/latch_noise.sp` estimates it on the latch alone,
-extracted, clocked every 25 ns with 20 ns of LCLK high. SP and SN are fed through 25 kOhm
-onto 20 fF about 0.45 V, and the level between them changes early in each reset phase.
-Two kinds of device noise are injected:
+out the latch's own noise. `benches/latch_noise.sp` estimates it from an S-curve. The
+extracted sampler holds SP and SN for the extracted latch as in the macro, with the
+comparator's wire estimates, and makes LCLK from a 32 ns clock that is high for 21 ns.
+OUTP and OUTN come from noiseless 10 kOhm sources, because the preamplifier's own output
+(250 kOhm on about 250 fF) would need about 60 ns to settle each new level. While the
+switches are open the source does not load SP and SN. Two kinds of device noise are
+injected:
 
 - Channel noise of the input pair, both cross-coupled pairs and the tail. Their gates
   are inside the latch, so each device has two copies driven at its own terminal
@@ -230,38 +233,86 @@ Two kinds of device noise are injected:
   .noise in the reset phase. It is drawn once a period, and a copy of the switch pulls
   the node to the draw while the switch conducts.
 
-The bench clocks nine levels 2.5 mV apart (-10 to +10 mV at SP - SN), 40 decisions at
-each, stepping through the levels by four so that neighbours never follow each other.
-For a Gaussian S-curve the area under p(1 - p), with p the fraction of ones at each
-level, is sigma over the square root of pi. The bench therefore prints
-sigma = sqrt(pi) dV sum(p(1 - p)) n/(n - 1) as `sampled_mv_rms`, and the trip point as
-`trip_mv`. With 360 decisions the figure carries about 10% of statistical spread. The
-bench fails when the lowest level reads more than 5% ones or the highest fewer than 95%,
-when fewer than three levels lie between 0 and 1, or when more than a tenth of the
-decisions are still open as LCLK falls (those count as half a one). Flicker noise is left
-out, because the injected noise is white.
+The bench clocks 15 levels of SP - SN, 0.93 mV apart next to zero and 2.5 mV apart at the
+ends (+-12.1 mV), so that one grid serves the narrow S-curve of slow_cold and the wide one
+of fast_hot. Each level gets 10 decisions (150 in all), and the sequence steps through the
+levels by four so that neighbours never follow each other. With p the fraction of ones at
+a level and w its share of the axis (half the distance between its neighbours), a
+Gaussian S-curve has sigma = sqrt(pi) sum(w p(1 - p)) n/(n - 1). The bench prints this as
+`sampled_mv_rms`, and the trip point as `trip_mv`.
 
-Each run is `signoff sim crossings/crossings.toml latch_noise --corner CORNER` on commit
-d153db6, with the latch's low-Vt dummies on TL. The preamplifier gain comes from
-`signoff sim crossings/crossings.toml preamp_gain --corner CORNER`.
+Each decision's level is read at SP - SN 0.5 ns before the switches open. It must lie
+within 2% of the finest spacing of its nominal value, because the comparator's gain
+refers to SP - SN in track. The bench also fails when the two outer levels on either side
+average more than 10% ones (or fewer than 90%), when fewer than two levels lie between 0
+and 1, or when more than a tenth of the decisions are still open as CLK falls (those
+count as half a one). Flicker noise is left out, because the injected noise is white.
 
-| Corner | Gamma: input pair, cross-coupled PMOS, NMOS, tail | Reset kT/C on X, on D | Latch noise at SP - SN | Trip point | Preamplifier gain | At the comparator input |
-|---|---|---|---|---|---|---|
-| typical | 0.80, 0.95, 2.01, 0.86 | 1.37, 0.82 mV | 3.56 mV rms | -0.13 mV | 8.18 | 0.44 mV rms |
-| slow_cold | 0.79, 0.78, 1.64, 0.86 | 1.29, 0.78 mV | 2.24 mV rms | -0.22 mV | 9.54 | 0.24 mV rms |
-| fast_hot | 0.82, 0.99, 2.14, 0.87 | 1.48, 0.89 mV | 5.12 mV rms | +0.13 mV | 6.76 | 0.76 mV rms |
+The integration time (`integration_ns`) runs from LCLK rising through VDDA/2 until the
+mean of DN and DP rises through VDDA/4, about the threshold of the cross-coupled NMOS
+pair, which then regenerates. The bench averages it over every decision.
 
-Each run takes six to nine CPU minutes. The same bench on the latch before its dummy
-change read 4.02, 2.49 and 5.33 mV, and at typical the current latch read 3.81 mV with
-the noise sources written out device by device (commit 9520e65). Those differ from the
-table by draws of the noise sources, within the 10% spread. At fast_hot the lowest level
-of the earlier runs read exactly 5% ones, so the levels only just cover the S-curve
-there. Levels 2 mV apart (commit 100d3a5) read 3.83, 2.38 and 4.55 mV on the earlier
-latch, which shows that narrower levels cut off part of the tails.
+### The whole input-referred noise
 
-At typical the latch alone gives about three times the 0.151 mV that .noise gives for
-the comparator and detector, and the two add to about 0.46 mV rms. The latch integrates for
-only about 300 ps before its cross-coupled pairs take over, and its X and D nodes hold a
-few femtofarads, so both its channel noise and the kT/C left by its reset switches refer
-back to several millivolts at its input. A gain of 8 ahead of it does not make that
-small.
+The input_noise bench of the macro's configuration (`scripts/input_noise.sh`) runs in CI
+at every corner. It first runs `benches/input_noise_track.sp`, the comparator in track
+with the detector and replica as its source, as in the noise bench. That run prints the
+input-referred noise from .noise, integrated until the spectrum has fallen 40 dB
+(`track_mv_rms`), the gain from INP - INN to SP - SN at 1 kHz (`track_gain`) and the
+preamplifier's output common mode (`common_mode_v`). The latch noise deck then runs at that
+common mode, divides its sigma by that gain (`latch_mv_rms`) and adds the two parts as a
+root sum of squares (`input_mv_rms`). No gain is assumed, so a second stage in the
+preamplifier is followed. Two runs are needed because with the comparator's 300
+transistors in the same circuit the S-curve's transient took five times as long, and
+ngspice's `.if`, which could have dropped them after .noise, stops on the kit's
+parameters.
+
+The runs below are `signoff sim signoff/slicer.toml input_noise --corner CORNER` on commit
+6405fe5, with the drawn blocks extracted. The scatter is one standard deviation of the
+latch's sigma from the binomial counts of 150 decisions, for a Gaussian S-curve of the
+measured width and trip point (`python3 scripts/scurve_scatter.py --sigma-mv 3.86
+--trip-mv 0.92` at typical). CPU is the whole bench, both runs, on one core.
+
+| Corner | Comparator in track | Gain to SP - SN | Common mode | Latch at SP - SN | Scatter | Latch at the input | Whole | Trip point | Integration time | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.151 mV | 7.98 | 0.425 V | 3.86 mV | 16% | 0.483 mV | 0.507 mV | +0.92 mV | 1.36 ns | 205 s |
+| slow_cold | 0.143 mV | 7.77 | 0.378 V | 2.54 mV | 19% | 0.327 mV | 0.357 mV | +2.04 mV | 1.85 ns | 170 s |
+| fast_hot | 0.163 mV | 8.28 | 0.498 V | 4.48 mV | 15% | 0.541 mV | 0.565 mV | +0.93 mV | 1.08 ns | 240 s |
+
+The whole figure is 3.4 times the 0.15 mV target at typical, and 1.8 and 2.8 times the
+0.20 mV target at slow_cold and fast_hot, so both rows stand on the pending list. The
+latch gives 84 to 92% of the noise power. With 20 fF on SP and SN the
+same latch read 3.56, 2.24 and 5.12 mV (commit d153db6), within the scatter of the table,
+so the sampler's smaller load has not changed the latch's own noise. That record referred
+its figures through the preamp_gain bench (8.18, 9.54 and 6.76), whose ideal bias current
+gives 20% more gain at slow_cold and 20% less at fast_hot than the comparator shows with
+its own bias, which is why the figures at the input moved more than those at SP - SN.
+
+### Half the noise step
+
+The injected noise is held for 100 ps, so it is white only up to 5 GHz. The same bench
+with the step halved (`signoff sim signoff/slicer.toml input_noise --corner CORNER --at
+ts_noise=50p`, commit 6405fe5) gave the figures below. The two steps draw different noise,
+so the scatter of the difference is the root sum of squares of the two runs' scatters,
+each from `scripts/scurve_scatter.py` at that run's own sigma and trip point.
+
+| Corner | Latch at SP - SN, 100 ps | 50 ps | Difference | Scatter of the difference | Integration time, 100 and 50 ps |
+|---|---|---|---|---|---|
+| typical | 3.86 +- 0.63 mV | 3.37 +- 0.57 mV | -0.49 mV | 0.85 mV | 1.357, 1.356 ns |
+| fast_hot | 4.48 +- 0.69 mV | 2.98 +- 0.53 mV | -1.50 mV | 0.87 mV | 1.084, 1.084 ns |
+
+At typical the two steps agree within 0.6 standard deviations, and at fast_hot within
+1.7. With 150 decisions a run, though, a change of less than about 40% cannot be told
+from scatter, and both half-step figures came out lower. The half step takes twice the
+CPU time (416 and 455 s).
+
+With the sampler holding SP and SN, the latch's decision time bench
+(`signoff sim signoff/latch.toml latch_decide --corner typical`, commit 5064a21) decides
++1 mV in 6.88 ns and -1 mV in 6.23 ns, against 6.10 and 6.08 ns on 20 fF. The latch_decide
+rows at the crossings above come from the 20 fF bench.
+
+At typical the latch gives three times the comparator's part at the input. Its X and D
+nodes hold a few femtofarads and it integrates for about 1.4 ns before the NMOS pair
+regenerates, so both its channel noise and the kT/C left by its reset switches refer back
+to several millivolts at its input, and a gain of 8 ahead of it does not make that small.
+More gain ahead of the latch, or a latch that integrates longer on larger nodes, would.

@@ -206,11 +206,12 @@ LVS match, and the macro is signed off on their extracted netlists.
 
 - Noise. The estimate from .noise (0.151 mV rms at typical) misses the 0.15 mV stretch
   row, and three recorded attempts to raise the sampled nodes' capacitance each broke the
-  kickback row. .noise cannot see the latch regenerate. An S-curve of the latch alone
-  (outside CI) puts its own noise at 0.44 mV rms at the comparator input, so the whole
-  input-referred noise is about 0.46 mV. With THR = 2 an idle input then decides 1 on 1
-  to 2% of the edges, and a receiver should take its bits from more than one decision.
-  This is the first thing to improve.
+  kickback row. .noise cannot see the latch regenerate. The input_noise bench adds an
+  S-curve of the latch, held by the sampler as in the macro, and puts the whole
+  input-referred noise at 0.51 mV rms at typical (0.36 and 0.57 mV at slow_cold and
+  fast_hot), of which the latch gives 0.48 mV. With THR = 2 an idle input then decides 1
+  on about 2% of the edges, and a receiver should take its bits from more than one
+  decision. This is the first thing to improve.
 - The model's noise is the .noise of the detector, preamplifier and DAC, without the
   sampled nodes' kT/C or the latch, so the model's bit errors near the threshold are
   optimistic.

@@ -110,9 +110,10 @@ run that showed it is named where it matters.
   with the comparator in track, so its 0.151 mV left the regenerating latch out. An
   S-curve of the latch alone, with its channel and reset noise injected in transient,
   gives 3.56 mV rms at SP - SN at typical, 0.44 mV at the comparator input through the
-  preamplifier's gain of 8.2. The latch integrates for about 300 ps on X and D nodes of a
-  few femtofarads, so the kT/C of its reset switches (1.37 mV on X, 0.82 mV on D) and the
-  channel noise of its small devices each refer back to 2 to 3 mV. No fix has been tried
+  preamplifier's gain of 8.2. The latch integrates for about 1.4 ns (LCLK to the NMOS
+  pair's threshold, input_noise bench) on X and D nodes of a few femtofarads, so the kT/C
+  of its reset switches (1.37 mV on X, 0.82 mV on D) and the channel noise of its small
+  devices each refer back to 2 to 3 mV. No fix has been tried
   yet. More gain ahead of the latch, or a latch that integrates longer on larger nodes,
   would reduce it, at a cost in current and kickback.
 
@@ -205,6 +206,25 @@ run that showed it is named where it matters.
   cuts the margin next to codes 16 and 48 to about 1.1 sigma. Exact codes are now checked
   with the model's noise set to zero, and the same cases run again with it, where a
   neighbouring code is accepted only if its boundary lies within 3 sigma of the offset.
+
+- The latch noise bench held SP and SN on 20 fF, about three times what the extracted
+  sampler and its wires put there. The sampler now holds them, with the comparator's wire
+  estimates, and the latch read 3.86 mV at typical against 3.56 mV before, within the
+  S-curve's scatter.
+- With the comparator and detector in the same circuit as the latch's S-curve, the
+  transient took 131 s for 18 decisions at typical, against 25 s without them. ngspice's
+  `.if`, which could have dropped them after .noise, stopped on undefined kit parameters,
+  so the input noise bench is two ngspice runs.
+- From 25 kOhm sources the S-curve's levels settled only to within 0.4 mV at slow_cold in
+  the 4.3 ns that the switches are closed. The sources are now 10 kOhm, and the bench
+  checks every level at SP - SN.
+- The first input noise runs changed the level 1 ns after CLK fell, the same instant as
+  the reset noise draws, and the transient stopped with a time step too small. The level
+  now changes 0.5 ns later.
+- Levels 2 mV apart left only two levels inside the S-curve at slow_cold. The grid now
+  widens from 0.93 mV next to zero to 2.5 mV at the ends.
+- `compose` read the values "-12m -8.5m" as their difference, so a written list of
+  negative levels came out one short. The latch noise grid is computed instead.
 
 ## Planted faults
 
