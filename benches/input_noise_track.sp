@@ -66,10 +66,10 @@ if resistor_noise_ratio < 0.8 | resistor_noise_ratio > 1.2
   quit 1
 end
 
-* The sampler's input common mode, which the latch's S-curve must sit at
+* The sampled nodes' common mode in track, which the latch's S-curve must sit at
 op
 let common_mode_v = -1
-let common_mode_v = (v(xcomp.outp) + v(xcomp.outn))/2
+let common_mode_v = (v(xcomp.sp) + v(xcomp.sn))/2
 let supply = v(vdda)
 if common_mode_v le 0 | common_mode_v ge supply
   echo "input_noise_track: no output common mode ($&common_mode_v V)"

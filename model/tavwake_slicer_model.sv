@@ -27,7 +27,7 @@ module tavwake_slicer_model (
   real preamp_pole_ns;   // preamplifier output time constant
   real offset_mv;        // input-referred offset at trim code 32 with SEARCH high
   real step_mv;          // trim step at the comparator input
-  real noise_mv;         // input-referred rms noise of one decision, sampler and latch aside
+  real noise_mv;         // whole input-referred rms noise of one decision
   real wake_ns;          // analog path settled after PD falls
   real decide_ns;        // rising CLK to DOUT
   integer seed;

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DETECTOR_DECK = ROOT / "benches/model/detector.sp"
 PREAMP_DECK = ROOT / "benches/model/preamp.sp"
+NOISE_SCRIPT = ROOT / "scripts/input_noise.sh"
 MODEL_SOURCES = [ROOT / "model/tavwake_slicer_model.sv", ROOT / "rtl/trim_search.sv"]
 
 # The fit never uses a level near the 1 mV step that it is compared on (about -50 dBm).
@@ -24,6 +25,8 @@ BRACKET_DB = 0.5
 WIDEN_STEPS = 4
 HALVINGS = 1
 SPICE_TIMEOUT_S = 1200
+NOISE_TIMEOUT_S = 1600
+NOISE_FIGURES = ["track_gain", "track_mv_rms", "latch_mv_rms", "input_mv_rms", "integration_ns"]
 DECIDE_NS = 20.0
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -195,6 +198,38 @@ class Runner:
         return parse_figures(log, required)
 
 
+class NoiseRun:
+    """The whole input-referred noise (comparator in track, then the latch's S-curve), run
+    beside the detector runs in a folder of its own."""
+
+    def __init__(self, folder):
+        self.folder = folder / "noise"
+        self.folder.mkdir(exist_ok=True)
+        environment = dict(os.environ, SIGNOFF_DIR=str(self.folder))
+        self.log = open(self.folder / "input_noise.out", "w")
+        self.process = subprocess.Popen(["nice", "-n", "10", "bash", str(NOISE_SCRIPT)], env=environment,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+
+    def figures(self):
+        try:
+            code = self.process.wait(timeout=NOISE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            raise BenchError(f"input noise ran past {NOISE_TIMEOUT_S} s")
+        finally:
+            self.log.close()
+        text = (self.folder / "input_noise.out").read_text()
+        if code != 0:
+            raise BenchError(f"input noise exited {code}: {text.strip()[-300:]}")
+        return parse_figures(text, NOISE_FIGURES)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
 def write_params(path, values, corner):
     lines = [f"# model parameters at {corner}, written by scripts/model_bench.py from its block runs"]
     lines += [f"{name} {value:.6g}" for name, value in values.items()]
@@ -214,8 +249,9 @@ def main():
     runner = Runner(folder, header, netlist)
     vt = BOLTZMANN_OVER_Q * (temperature + 273.15)
 
+    noise_run = NoiseRun(folder)
     try:
-        # detector law at the fit levels
+        # detector law at the fit levels, with the noise runs beside them
         runs = {dbm: runner.detector(dbm) for dbm in FIT_LEVELS_DBM}
         emfs = [emf_of_dbm(dbm) for dbm in FIT_LEVELS_DBM]
         match_gain = sum(runs[dbm]["rfin_mv"] * 1e-3 / emf for dbm, emf in zip(FIT_LEVELS_DBM, emfs)) / len(emfs)
@@ -232,7 +268,8 @@ def main():
 
         # preamplifier, DAC and wake-up
         preamp = runner.spice("preamp", PREAMP_DECK, {},
-                              ["gain", "offset_mv", "step_mv", "search_mv", "pole_ns", "noise_mv", "wake_ns"])
+                              ["gain", "offset_mv", "step_mv", "search_mv", "pole_ns", "wake_ns"])
+        noise = noise_run.figures()
 
         values = {
             "temperature_c": temperature,
@@ -245,7 +282,7 @@ def main():
             "preamp_pole_ns": preamp["pole_ns"],
             "offset_mv": preamp["offset_mv"],
             "step_mv": preamp["step_mv"],
-            "noise_mv": preamp["noise_mv"],
+            "noise_mv": noise["input_mv_rms"],
             "wake_ns": preamp["wake_ns"],
             "decide_ns": DECIDE_NS,
         }
@@ -288,6 +325,7 @@ def main():
                                 [f"+model_params={params}", "+level_dbm=-45", "+model_seed=1"],
                                 ["pattern_errors", "pattern_decision_errors"])
     except BenchError as error:
+        noise_run.stop()
         print(f"model bench: {error}")
         return 1
 
@@ -297,6 +335,8 @@ def main():
     print(f"fit_distance_db = {nearest_fit_db:.3f}")
     print(f"preamp_gain = {preamp['gain']:.4f}")
     print(f"search_mv = {preamp['search_mv']:.4f}")
+    for name in NOISE_FIGURES:
+        print(f"{name} = {noise[name]:.6g}")
     print(f"rfin_40dbm_mv = {model['rfin_40dbm_mv']:.3f}")
     print(f"rf_1mv_model_dbm = {model_dbm:.4f}")
     print(f"rf_1mv_transistor_dbm = {transistor_dbm:.4f}")

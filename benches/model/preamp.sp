@@ -1,4 +1,4 @@
-* model bench: preamplifier gain, pole, offset and noise, trim DAC step, on the detector's outputs
+* model bench: preamplifier gain, pole and offset, trim DAC step, on the detector's outputs
 
 Vdda vdda 0 {vdd}
 * Power-down is low for the operating points, then the transient pulses it for the wake-up.
@@ -143,15 +143,8 @@ end
 let pole_ns = 1e9 / (2 * pi * f_pole)
 set pole_ns = "$&pole_ns"
 
-* output noise of the detector, preamplifier and DAC to 10 GHz, referred to the input by the DC gain
-noise v(outp, outn) vdiff dec 20 1k 10g
-set noise_total = 1e30
-let noise_total = onoise_total
-set noise_total = "$&noise_total"
 setplot const
-let noise_total = $noise_total
 let pole_ns = $pole_ns
-let noise_mv = 1e3 * noise_total / gain
 
 * wake-up: the last time VBN or the preamplifier's output common mode leaves a 2% band
 * about its final value, from either side
@@ -196,6 +189,5 @@ echo "offset_mv = $&offset_mv"
 echo "step_mv = $&step_mv"
 echo "search_mv = $&search_mv"
 echo "pole_ns = $&pole_ns"
-echo "noise_mv = $&noise_mv"
 echo "wake_ns = $&wake_ns"
 .endc

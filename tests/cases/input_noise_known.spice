@@ -1,7 +1,7 @@
 * input_noise stand-in cells: a preamplifier of gain 2 about 0.47 V (a common mode other
 * than the latch bench's own), whose inputs each see 10 kOhm on 30 fF, so the comparator's
-* noise is sqrt(2kT/30 fF) = 0.5256 mV at the input; a sampler that passes OUTP and OUTN and
-* delays CLK by 4 ns into LCLK; a sign comparator with a Gaussian offset of 3 mV rms, drawn
+* noise is sqrt(2kT/30 fF) = 0.5256 mV at the input; a second stage and a sampler that pass
+* their inputs on, the sampler delaying CLK by 4 ns into LCLK; a sign comparator with a Gaussian offset of 3 mV rms, drawn
 * every nanosecond, whose DN and DP rise together 1.5 ns after LCLK. The latch's part at the
 * input is then 1.5 mV and the total 1.59 mV.
 * expect: common_mode_v = 0.47 0.001
@@ -44,6 +44,10 @@ r1 a b {350*L/W}
 .ends
 .subckt sky130_fd_pr__cap_mim_m3_1 a b W=1 L=1 MF=1
 c1 a b {2f*W*L*MF}
+.ends
+.subckt gain_stage VDDA VSS INP INN OUTP OUTN VBP
+bop OUTP VSS v = v(INP, VSS)
+bon OUTN VSS v = v(INN, VSS)
 .ends
 .subckt preamp VDDA VSS INP INN OUTP OUTN VBP
 rip INP ip 10k

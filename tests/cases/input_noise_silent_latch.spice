@@ -35,6 +35,10 @@ r1 a b {350*L/W}
 .subckt sky130_fd_pr__cap_mim_m3_1 a b W=1 L=1 MF=1
 c1 a b {2f*W*L*MF}
 .ends
+.subckt gain_stage VDDA VSS INP INN OUTP OUTN VBP
+bop OUTP VSS v = v(INP, VSS)
+bon OUTN VSS v = v(INN, VSS)
+.ends
 .subckt preamp VDDA VSS INP INN OUTP OUTN VBP
 rip INP ip 10k
 cip ip VSS 30f

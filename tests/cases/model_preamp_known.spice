@@ -1,12 +1,10 @@
 * Stand-in preamplifier and DAC for the model bench: gain 8, 0.25 mV a code, 1 MHz pole
-* noise: 100 kOhm at INP over the pole's noise bandwidth and kT/C of each output, 51.8 uV at the input
 * bench: model/preamp
 * expect: gain = 8 0.01
 * expect: offset_mv = 0.1 0.002
 * expect: step_mv = 0.25 0.002
 * expect: search_mv = -0.125 0.002
 * expect: pole_ns = 159.2 2
-* expect: noise_mv = 0.0518 0.001
 * expect: wake_ns = 389 10
 .subckt bias VDDA VSS PD PDB VBP VBN VB
 bn drive VSS v = '0.5 * (1 - v(PD) / 1.8)'
