@@ -248,3 +248,49 @@ now. Where the cover is not built yet, the item is on the pending list in
      - The bit_weights row at three corners (worst 0.0024 LSB) and the offset bench at
        typical with 30 samples (calibrated -0.38 to +0.46 mV, a step of 0.470 mV and a
        range of +-14.8 mV).
+   * - 22
+     - Every decision in CI is right only because ngspice's transient is noiseless. The
+       latch's own noise (0.44, 0.24 and 0.76 mV at the input behind a gain of 8) and the
+       .noise figure add to about 0.47, 0.28 and 0.78 mV, so with THR = 2 an idle input
+       would decide 1 on up to 10% of edges at fast_hot.
+     - serious
+     - A second resistively loaded PMOS stage (gain_stage, gain 6.7 to 9.6 on its
+       extracted layout, 2 uA) between the first stage and the sampler, so the latch and
+       the sampled kT/C reach the input divided by about 64.
+     - The model bench's whole input-referred noise (comparator in track from .noise,
+       latch from an S-curve with its device noise injected) and its own rows at every
+       corner, 0.15 mV at typical and 0.20 mV at slow_cold and fast_hot. The record of
+       the whole comparator with device noise in every block (crossings record).
+   * - 23
+     - The search keeps or drops each bit on one decision, so with that noise the
+       calibrated residual reaches 1.23 and 1.83 mV at 3 sigma at typical and fast_hot,
+       against the 1 mV offset limit.
+     - serious
+     - The lower noise of case 22. A majority of three decisions a bit was not needed,
+       because at the target noise the trials meet the limit at every corner.
+     - The calibration bench: 500 seeded wake-ups around the model at each corner's
+       parameters with that corner's whole noise, and its own rows within +-1 mV.
+   * - 24
+     - The model's noise came from .noise of the preamplifier and DAC alone, so its sweep
+       and long pattern left out the sampled nodes and the latch and were optimistic by 3
+       to 7 times in sigma.
+     - moderate
+     - The model bench takes its noise from the same whole-noise runs that the own rows
+       judge. The sweep and the long pattern were run again with the new parameters.
+     - The model bench at every corner, and the model records.
+   * - 25
+     - The latch's benches held SP and SN on 20 fF, about three times what the sampler and
+       its wires put there, so the latch's noise and decision time were those of another
+       load.
+     - moderate
+     - The latch's decision-time and noise benches drive the real sampler, which holds SP
+       and SN with the comparator's wire estimates.
+     - The latch's own row (LCLK to DECIDED) and the whole-noise runs.
+   * - 26
+     - The latch's noise left the pending list while it was still unmet, so nothing
+       printed it as open.
+     - moderate
+     - A figure of our own stays on the pending list with its best figure until it is met
+       or three recorded attempts show it out of reach. The whole-noise rows stood on the
+       list until the second stage met them.
+     - The own rows input_noise and input_noise_extremes in every sign-off run.
