@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# The whole input-noise bench on stand-in cells, the S-curve scatter and the wire estimates that the latch's benches copy
+# Input noise bench on stand-in cells, the S-curve scatter script, and the wire estimates
+# that the latch benches copy
 #
 # Each case (tests/cases/input_noise_*.spice) is the cell netlist for scripts/input_noise.sh
 # and names the figures it must give ("* expect: NAME = VALUE TOLERANCE"), or

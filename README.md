@@ -122,6 +122,11 @@ minutes on 8 cores (152 CPU minutes), with 203 test items passed and none failed
 active bench started 12.3 minutes in and took 11.7 minutes; each receive run took about
 17 minutes and each model bench about 6.
 
+Since that run the latch's decision-time bench holds SP and SN through the sampler, as
+the macro does. It then decides +1 mV as 0 at fast_hot, where the trip point moves to
+between +1.0 and +1.5 mV at SP - SN, so the latch's decide row is pending (see the
+crossings record).
+
 Power-down current at fast_hot is 0.46 nA. Until the latch's low-Vt input-pair dummies
 had their outer strips moved from VDDA to TL, they leaked 86 nA there (see the design
 failures). The untrimmed offset's worst of 9.5 mV sits inside the trim range of

@@ -306,10 +306,30 @@ At typical the two steps agree within 0.6 standard deviations, and at fast_hot w
 from scatter, and both half-step figures came out lower. The half step takes twice the
 CPU time (416 and 455 s).
 
+Fast_hot was therefore run again with 32 decisions a level (480 in all) at both steps,
+with the latch noise deck at the comparator's common mode there (`signoff sim
+crossings/crossings.toml latch_noise --corner fast_hot --at vcm=0.4976 --at repeats=32`,
+and the same with `--at ts_noise=50p`, commit 936226e).
+
+| Step | Latch at SP - SN | Scatter | Trip point | CPU |
+|---|---|---|---|---|
+| 100 ps | 3.44 mV | 0.31 mV | +1.04 mV | 725 s |
+| 50 ps | 3.14 mV | 0.29 mV | +1.19 mV | 1416 s |
+
+The difference of -0.31 mV is 0.7 times its scatter of 0.43 mV, so halving the step
+changes the latch's figure by less than about 25% (two standard deviations) at fast_hot.
+They also put the 4.48 mV of the table above about 1.4 standard deviations high.
+
 With the sampler holding SP and SN, the latch's decision time bench
-(`signoff sim signoff/latch.toml latch_decide --corner typical`, commit 5064a21) decides
-+1 mV in 6.88 ns and -1 mV in 6.23 ns, against 6.10 and 6.08 ns on 20 fF. The latch_decide
-rows at the crossings above come from the 20 fF bench.
+(`signoff sim signoff/latch.toml latch_decide --corner CORNER`, commit 5064a21) decides
++1 mV in 6.88 ns and -1 mV in 6.23 ns at typical, against 6.10 and 6.08 ns on 20 fF, and
+in 11.55 and 10.98 ns at slow_cold. At fast_hot it decides +1 mV as 0, although SP - SN
+holds +0.99 mV when LCLK rises. Its trip point there lies between +1.0 and +1.5 mV
+(`--at vd=1.5m` decides both signs right, the slower in 4.86 ns). On 20 fF the same latch
+decided +-1 mV right at every corner, so the sampler's smaller load moves the trip point.
+At the comparator input that is 0.12 to 0.18 mV, which the trim search calibrates out with
+the rest of the offset, but the latch's decide row fails at fast_hot and stands on the
+pending list. The latch_decide rows at the crossings above come from the 20 fF bench.
 
 At typical the latch gives three times the comparator's part at the input. Its X and D
 nodes hold a few femtofarads and it integrates for about 1.4 ns before the NMOS pair
