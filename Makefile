@@ -7,7 +7,7 @@ CORNER   ?= typical
 
 CELLS    := bias envelope_detector preamp trim_dac sampler latch level_shifter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES  := receive step kickback offset noise powerdown active startup
+BENCHES  := receive step kickback offset noise input_noise powerdown active startup
 LAYOUTS  := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -278,6 +278,6 @@ on the block alone, and the macro's configuration simulates the four extracted n
 | `benches/` | ngspice decks, one for each figure of the specification; `benches/model/` holds the model bench's block decks and `benches/datasheet/` the datasheet's own |
 | `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration for records outside CI |
-| `scripts/` | generators (trim_dac schematic, logic netlist), the model bench, the flow script, the logic bench and the datasheet plots |
+| `scripts/` | generators (trim_dac schematic, logic netlist), the model bench, the input noise bench, the flow script, the logic bench, the S-curve scatter and the datasheet plots |
 | `tests/` | the project's own tests; `tests/cases/` holds their inputs |
 | `doc/` | the datasheet, design review, design failures, the crossings record, the model records and the plots (`doc/plots/`) |
