@@ -110,5 +110,14 @@ for case in tests/cases/input_noise_*.spice; do
   result $ok "$name"
 done
 
+# no cell netlist at all
+dir=$PWD/$out/input_noise_no_netlist
+mkdir -p "$dir"
+SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$dir/missing.spice SIGNOFF_DIR=$dir \
+  bash "$root/scripts/input_noise.sh" > "$dir/figures.log" 2>&1
+rc=$?
+! grep -q ' = ' "$dir/figures.log" && [ $rc -ne 0 ]
+result $? input_noise_no_netlist
+
 echo "noise: $passed passed, $failed failed"
 [ $failed -eq 0 ]
