@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# The whole input-noise bench on stand-in cells, the S-curve scatter and the wire estimates that the latch's benches copy
+# Input noise bench on stand-in cells, the S-curve scatter script, and the wire estimates
+# that the latch benches copy
 #
 # Each case (tests/cases/input_noise_*.spice) is the cell netlist for scripts/input_noise.sh
 # and names the figures it must give ("* expect: NAME = VALUE TOLERANCE"), or
@@ -108,6 +109,15 @@ for case in tests/cases/input_noise_*.spice; do
   fi
   result $ok "$name"
 done
+
+# no cell netlist at all
+dir=$PWD/$out/input_noise_no_netlist
+mkdir -p "$dir"
+SIGNOFF_HEADER=$PWD/$out/header.spice SIGNOFF_NETLIST=$dir/missing.spice SIGNOFF_DIR=$dir \
+  bash "$root/scripts/input_noise.sh" > "$dir/figures.log" 2>&1
+rc=$?
+! grep -q ' = ' "$dir/figures.log" && [ $rc -ne 0 ]
+result $? input_noise_no_netlist
 
 echo "noise: $passed passed, $failed failed"
 [ $failed -eq 0 ]
