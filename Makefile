@@ -95,7 +95,11 @@ $(DATASHEET)/kickback_levels_%.run: benches/datasheet/kickback_levels.sp $(DATAS
 $(DATASHEET)/noise_spectrum_typical.run: benches/datasheet/noise_spectrum.sp $(DATASHEET_INPUTS)
 	$(call datasheet_run,noise_spectrum_typical,signoff sim $(DATASHEET_CONFIG) noise_spectrum --corner typical -j 1 --out $(DATASHEET)/noise_spectrum_typical,typical)
 
-DATASHEET_RUNS := offset wakeup_typical kickback_levels_typical kickback_levels_fast_hot noise_spectrum_typical
+$(DATASHEET)/input_noise_typical.run: scripts/input_noise.sh benches/input_noise_track.sp benches/latch_noise.sp $(DATASHEET_INPUTS)
+	$(call datasheet_run,input_noise_typical,signoff sim $(DATASHEET_CONFIG) input_noise --corner typical -j 1 --out $(DATASHEET)/input_noise_typical,typical)
+
+DATASHEET_RUNS := offset wakeup_typical kickback_levels_typical kickback_levels_fast_hot noise_spectrum_typical \
+  input_noise_typical
 
 .PHONY: datasheet
 datasheet: all $(DATASHEET_RUNS:%=$(DATASHEET)/%.run)

@@ -521,6 +521,18 @@ def plot_noise(runs, out):
                             f"{printed:.4g} mV rms printed")
         curves.append((label, spectrum, printed))
 
+    # The latch regenerates only after the switches open, so .noise cannot see it. Its part
+    # comes from the input-noise run's S-curve and is drawn as a level on the rms axis.
+    latch_record = read_record(os.path.join(runs, "input_noise_typical.run"))
+    latch_figures = read_figures(os.path.join(runs, "input_noise_typical", "spec", "input_noise",
+                                              "typical", "command.log"))
+    latch_mv = single(latch_figures, "latch_mv_rms")
+    total_mv = single(latch_figures, "input_mv_rms")
+    track_mv = single(latch_figures, "track_mv_rms")
+    if abs(math.hypot(track_mv, latch_mv) - total_mv) > 0.01 * total_mv:
+        raise DataError(f"input noise: {track_mv:.4g} and {latch_mv:.4g} mV rms do not add to "
+                        f"{total_mv:.4g} mV rms")
+
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     rms_axes = axes.twinx()
     for (label, spectrum, printed), colour in zip(curves, ("tab:blue", "tab:gray")):
@@ -528,6 +540,10 @@ def plot_noise(runs, out):
                     color=colour, label=f"{label}, {printed:.3f} mV rms")
         rms_axes.semilogx(spectrum["frequency"], spectrum["input_rms_mv"], color=colour,
                           linestyle="--")
+    rms_axes.axhline(latch_mv, color="tab:red", linestyle=":")
+    rms_axes.axhline(total_mv, color="black", linestyle=":")
+    axes.plot([], [], color="tab:red", linestyle=":", label=f"latch, S-curve, {latch_mv:.3f} mV rms")
+    axes.plot([], [], color="black", linestyle=":", label=f"whole, {total_mv:.3f} mV rms")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred density (nV/sqrt(Hz)), solid")
     rms_axes.set_ylabel("input-referred rms from 1 Hz (mV), dashed")
@@ -543,8 +559,11 @@ def plot_noise(runs, out):
              f"{single(figures, 'comparator_gain'):.2f} without it).",
              f"Integrated to 1 THz: {curves[0][2]:.3f} mV rms with the detector and replica, "
              f"{curves[1][2]:.3f} mV rms for the comparator alone, "
-             f"detector part {single(figures, 'detector_mv_rms'):.3f} mV rms."]
-    write_caption(os.path.join(out, "noise.txt"), caption([record], lines))
+             f"detector part {single(figures, 'detector_mv_rms'):.3f} mV rms.",
+             f"Latch, from an S-curve with its device noise injected, referred through a gain of "
+             f"{single(latch_figures, 'track_gain'):.2f}: {latch_mv:.3f} mV rms; whole noise "
+             f"{total_mv:.3f} mV rms with the comparator in track at {track_mv:.3f} mV rms."]
+    write_caption(os.path.join(out, "noise.txt"), caption([record, latch_record], lines))
 
 
 def render_layout(gds, png, width, height):
