@@ -2,21 +2,23 @@
 
 These records run the real-number model with the slow_cold parameters
 (`model/slow_cold.params`, 0 C), which the model bench wrote from its block runs at that
-corner. The model's noise is the .noise of the detector, preamplifier and DAC (0.088 mV rms
-at the input at slow_cold), without the sampled nodes or the latch, so near the threshold the records are optimistic by the latch's own noise,
-which .noise cannot see.
+corner. The model's noise is the macro's whole input-referred noise at that corner,
+0.097 mV rms at slow_cold: the comparator in track from .noise with the sampled nodes'
+kT/C, and the latch from an S-curve with its device noise injected. The parameter files
+come from a clean-clone signoff run of commit 338d007, with the second preamplifier
+stage.
 
 ## Bits in error against RF level
 
 `make model-sweep` sends 1000 PRBS-9 bits at 100 kb/s at each level from -60 to -44 dBm,
 with THR = 2, after a wake-up and calibration, and writes `doc/model_sweep.csv`. A bit is
 in error when any decision from its third clock to its last differs from it. The run
-below is on commit 305e3fe.
+below is on commit 5229c8d and took 109 CPU seconds.
 
 | Level (dBm) | Bits in error of 1000 |
 |---|---|
 | -60 to -53 | 496 (every one is missed) |
-| -52 | 255 |
+| -52 | 294 |
 | -51 to -44 | 0 |
 
 The edge lies between -53 and -51 dBm, 11 dB below the lowest level promised for data
@@ -28,4 +30,5 @@ steps (0.86 mV at slow_cold) above the calibrated null, which the envelope reach
 ## Long pattern
 
 `make model-long` sends 20000 PRBS-9 bits at -45 dBm and writes `doc/model_long.csv`. On
-commit 305e3fe it gave no bit in error and no decision in error (160000 decisions judged).
+commit 5229c8d it gave no bit in error and no decision in error (160000 decisions
+judged, 110 CPU seconds).
