@@ -3,7 +3,7 @@
 tavwake-slicer is the always-on slicer of an 868 MHz OOK wake-up receiver, a hard macro on
 SKY130. It takes the carrier from an off-chip L match of Q 10, rectifies it, compares the
 envelope with a calibrated threshold once per 1 MHz clock and returns the sliced bit at
-100 kb/s. It draws under 10 uA while it receives and under 1 nA of analog current in
+100 kb/s. It draws under 12 uA while it receives and under 1 nA of analog current in
 power-down, and after every power-down it trims its own offset before it raises READY.
 
 A thick-oxide NMOS source follower in weak inversion rectifies the carrier, and a replica
@@ -66,8 +66,9 @@ After a -10 dBm carrier the macro decides correctly again 2 to 4 us after the ca
 
 The corners are typical (tt, both supplies 1.8 V, 27 C), slow_cold (ss, VDDA 1.7 V, VCCD
 1.9 V, 0 C, high R and C) and fast_hot (ff, VDDA 1.9 V, VCCD 1.7 V, 70 C, low R and C).
-"Ext" is the preamplifier, trim DAC, sampler and latch simulated from their extracted
-layouts (capacitance only), with the detector, bias and level shifters as schematics.
+"Ext" is the preamplifier's two stages, trim DAC, sampler and latch simulated from their
+extracted layouts (capacitance only), with the detector, bias and level shifters as
+schematics.
 "Model" is the real-number model with the parameters that its bench fitted at that
 corner. Unless a row says otherwise, the figures come from the CI run named in the
 README's results section.
@@ -77,14 +78,16 @@ README's results section.
 | Carrier detected | -40 dBm, 3 us pulse | 0 errors | 0 | 0 | 0 | ext |
 | Wake-up, power-down to calibrated first bit | | 50 us max | 29.3 us | 29.3 us | 29.3 us | ext |
 | Decision after a 300 mV step | 1 mV of opposite sign 2 us later, 100 kOhm source | 0 errors | 0 | 0 | 0 | ext |
-| Peak kickback at the 100 kOhm source | | 1.0 mV max | 0.085 mV | 0.057 mV | 0.509 mV | ext |
-| Offset after calibration | mean and 3 sigma of 30 mismatch samples | within +-1.0 mV | -0.38 to +0.46 mV | | | ext |
-| Offset before trim | mean and 3 sigma | | -9.0 to +9.5 mV | | | ext |
+| Peak kickback at the 100 kOhm source | | 1.0 mV max | 0.020 mV | 0.012 mV | 0.101 mV | ext |
+| Offset after calibration | mean and 3 sigma of 30 mismatch samples | within +-1.0 mV | -0.44 to +0.44 mV | | | ext |
+| Offset before trim | mean and 3 sigma | | -7.1 to +6.3 mV | | | ext |
 | Trim step and range at the input | | | 0.47 mV, +-14.8 mV | | | ext |
-| Input-referred noise | estimate from .noise, comparator in track | 0.15 mV rms (stretch) | 0.151 mV rms | | | ext, unmet |
-| Analog supply current, power-down | VCCD 1.7 and 1.9 V | 100 nA max | 0.22 nA | 0.19 nA | 0.46 nA | ext |
+| Input-referred noise | estimate from .noise, comparator in track | 0.15 mV rms (stretch) | 0.098 mV rms | | | ext |
+| Whole input-referred noise | .noise in track and the latch's S-curve, root sum of squares | 0.15 mV rms at typical, 0.20 mV at the others (own) | 0.114 mV rms | 0.097 mV rms | 0.120 mV rms | ext |
+| Offset after calibration with that noise | worse of mean +- 3 sigma, 500 wake-ups of the model | within +-1.0 mV (own) | -0.54 mV | -0.49 mV | -0.56 mV | model |
+| Analog supply current, power-down | VCCD 1.7 and 1.9 V | 100 nA max | 0.23 nA | 0.20 nA | 0.47 nA | ext |
 | Logic leakage, power-down | VCCD 1.7 to 1.9 V, logic held in reset | | 0.93 to 1.38 nA | 0.90 to 1.33 nA | 3.12 to 4.17 nA | synthesised netlist |
-| Active current, both supplies | calibrated and receiving | 20 uA max | 9.64 uA | | | ext |
+| Active current, both supplies | calibrated and receiving | 20 uA max | 11.56 uA | | | ext |
 | Bias start-up | within 5% of final current | 10 us max | 1.33 us | 1.41 us | 1.19 us | ext |
 | RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.00 dB | +0.06 dB | -0.02 dB | model |
 | RF level for a 1 mV envelope step, transistors | | | -50.4 dBm | -50.9 dBm | -49.7 dBm | schematic detector, ext preamplifier |
@@ -113,8 +116,9 @@ THR sets the slicing threshold in trim steps above the calibrated null, one step
 0.47 mV at the comparator input at typical (0.43 mV at slow_cold, 0.51 mV at fast_hot).
 THR = 2 puts it near 1 mV, which the 8.7 mV envelope of a -40 dBm carrier at typical
 clears more than eight times. THR = 0 leaves the residual of the search,
-within half a step of zero, and with the comparator's noise an idle input then reads 1 on
-a large share of the edges, so THR = 0 is for test only.
+within half a step of zero, and with the comparator's noise (about 0.11 mV rms) an idle
+input then reads 1 on a large share of the edges, so THR = 0 is for test only. With THR = 2
+an idle input lies about 8 sigma below the threshold.
 
 The trim step follows n kT/q and the offset moves with temperature, so the calibration
 holds only near the temperature at which it ran. Pulse PD, with the RF input idle, before
@@ -124,9 +128,9 @@ the temperature has moved 10 C from the last calibration. A code found at 0 C ag
 ## Typical curves
 
 Kickback at the detector's 100 kOhm source node against the differential input level, at
-typical and fast_hot. The switches and the equaliser keep it near 0.04 mV up to 30 mV of
-input. Above that the preamplifier's input device that carries the whole tail goes into
-triode, and at fast_hot its Cgd couples 0.5 mV back at 300 mV.
+typical and fast_hot. The switches, the equaliser and the second preamplifier stage keep
+it to a few tens of microvolts at typical. At 300 mV the first stage's input device that
+carries the whole tail goes into triode, and at fast_hot its Cgd couples about 0.1 mV back.
 
 ![Kickback against input level](plots/kickback_levels.png)
 
@@ -136,14 +140,15 @@ and 0.141 mV after.
 ![Offset before and after trim](plots/offset.png)
 
 Input-referred noise density at typical, from .noise with the comparator in track. It
-integrates to 0.151 mV rms with the detector, of which the comparator gives 0.125 mV.
+integrates to 0.098 mV rms with the detector, of which the comparator gives 0.052 mV. The
+latch's own part, from an S-curve with its device noise injected, adds 0.057 mV, for a
+whole input-referred noise of 0.114 mV rms.
 
 ![Input-referred noise](plots/noise.png)
 
 Bits in error against RF level through the model with the slow_cold parameters (1000
-PRBS-9 bits a level, `make model-sweep`). The model's noise leaves out the sampler and
-the latch, so the edge near -52 dBm is sharper than silicon's will be (see the limits
-below).
+PRBS-9 bits a level, `make model-sweep`). The model's noise is the whole input-referred
+noise of the slow_cold corner, 0.097 mV rms.
 
 ![Bits in error against RF level](plots/bit_errors.png)
 
@@ -174,12 +179,12 @@ runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equati
 | fall_ns | 119 | 138 | 101 |
 | preamp_pole_ns | 122 | 144 | 101 |
 | step_mv | 0.466 | 0.431 | 0.515 |
-| noise_mv | 0.097 | 0.088 | 0.110 |
+| noise_mv | 0.114 | 0.097 | 0.120 |
 | wake_ns | 3095 | 4303 | 2194 |
 
 The files `model/typical.params`, `model/slow_cold.params` and `model/fast_hot.params`
-hold these values, written by the CI runs of commits be2f57a and 4f0e59d, which gave the
-same values. The law's two parameters are a fit over -60 to -40 dBm
+hold these values, written by a clean-clone signoff run of commit 338d007. Only noise_mv
+moved from the earlier CI runs, because it now holds the whole noise. The law's two parameters are a fit over -60 to -40 dBm
 and carry no meaning one by one (the follower alone would give a gain near 1 and a slope
 factor near 1.4). Outside that range the model extrapolates.
 
@@ -192,30 +197,27 @@ and a worst hold slack of 0.081 ns over the ss_n40C_1v60 and ff_n40C_1v95 corner
 
 ## Layout
 
-The preamplifier, trim DAC, sampler and latch are drawn. Each has zero DRC errors and an
-LVS match, and the macro is signed off on their extracted netlists.
+The preamplifier's two stages, trim DAC, sampler and latch are drawn. Each has zero DRC
+errors and an LVS match, and the macro is signed off on their extracted netlists.
 
 | Block | Size | Picture |
 |---|---|---|
 | preamp | 85.05 x 92.00 um | ![preamp](plots/layout_preamp.png) |
+| gain_stage | 33.05 x 151.50 um | ![gain_stage](plots/layout_gain_stage.png) |
 | trim_dac | 89.33 x 52.35 um | ![trim_dac](plots/layout_trim_dac.png) |
 | sampler | 23.22 x 18.33 um | ![sampler](plots/layout_sampler.png) |
 | latch | 25.74 x 22.75 um | ![latch](plots/layout_latch.png) |
 
 ## Limits of the design
 
-- Noise. The estimate from .noise (0.151 mV rms at typical) misses the 0.15 mV stretch
-  row, and three recorded attempts to raise the sampled nodes' capacitance each broke the
-  kickback row. .noise cannot see the latch regenerate. The input_noise bench adds an
-  S-curve of the latch, held by the sampler as in the macro, and puts the whole
-  input-referred noise at 0.51 mV rms at typical (0.36 and 0.57 mV at slow_cold and
-  fast_hot), of which the latch gives 0.48 mV. With THR = 2 an idle input then decides 1
-  on about 2% of the edges, and a receiver should take its bits from more than one
-  decision. This is the first thing to improve.
-- The model's noise is the .noise of the detector, preamplifier and DAC, without the
-  sampled nodes' kT/C or the latch, so the model's bit errors near the threshold are
-  optimistic.
+- Noise. The whole input-referred noise is 0.10 to 0.12 mV rms, most of it from the
+  detector and replica. The latch's part rests on an S-curve of 150 decisions, about 16%
+  scatter in its sigma.
+- The trim search settles between trials for 500 ns, and the first stage's pole leaves
+  1.7% of a trial's DAC move at the next decision at typical (3.1% at slow_cold), so a
+  noiseless search can end one code off next to a large code step. The calibrated offset
+  still meets the limit.
 - Calibration runs only after a power-down, with the RF input idle.
-- Only the four comparator blocks are drawn. The detector, bias and level shifters are
+- Only the five comparator blocks are drawn. The detector, bias and level shifters are
   schematics in every simulation, with estimated wire loads.
 - The flow times trim_search at 1.6 V and 1.95 V, both outside the supply range.
