@@ -118,7 +118,7 @@ THR = 2 puts it near 1 mV, which the 8.7 mV envelope of a -40 dBm carrier at typ
 clears more than eight times. THR = 0 leaves the residual of the search,
 within half a step of zero, and with the comparator's noise (about 0.11 mV rms) an idle
 input then reads 1 on a large share of the edges, so THR = 0 is for test only. With THR = 2
-an idle input lies about 8 sigma below the threshold.
+an idle input lies at least 6 sigma below the threshold, even with the search's half step against it.
 
 The trim step follows n kT/q and the offset moves with temperature, so the calibration
 holds only near the temperature at which it ran. Pulse PD, with the RF input idle, before
