@@ -18,6 +18,18 @@ sample starts without memory of the last one. This is technique II of Figueiredo
 Vital, "Kickback Noise Reduction Techniques for CMOS Latched Comparators" (IEEE
 Transactions on Circuits and Systems II, July 2006), Section III-C.
 
+The preamplifier's second stage is there for the latch's noise. The StrongARM latch
+integrates for only 1.1 to 1.9 ns on nodes of a few femtofarads, so its own noise is about
+3.9 mV rms at its input at typical. Behind the first stage alone (a gain of 8) that was
+0.48 mV at the comparator input, three times the rest of the noise. The second stage is a
+PMOS pair of W/L 10/1 on a 2 uA tail of eight VBP units with 500 kOhm loads, a gain of
+6.7 to 9.6 on its own extracted layout. Its outputs sit near the first stage's 0.5 V
+common mode, so the sampler and latch work as before. Behind both stages (61 to 69 in
+place) the latch adds 0.035 to 0.057 mV, and the whole input-referred noise is 0.10 to
+0.12 mV rms. The stage also puts one more stage between the latch and the detector, and
+extracted kickback fell from 0.51 to 0.10 mV at fast_hot. It costs 2 uA and about
+5000 um2.
+
 ```
  RF_IN --||--+--[envelope_detector]---INP--+                          CLK, PD (level shifted)
    Cc        |   source follower, 1 pF     | 1 pF                               |
