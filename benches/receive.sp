@@ -50,9 +50,6 @@ xdut rf_in clk pd trim0 trim1 trim2 trim3 trim4 trim5 search dout vdda vccd 0 ta
 xlogic clk pd dout thr0 thr1 trim0 trim1 trim2 trim3 trim4 trim5 search ready vccd 0 trim_search_rtl
 cload_dout dout 0 5f
 
-* KLU gave the same figures as the Sparse solver in three quarters of the CPU time.
-.option klu
-
 .control
 set num_threads=1
 set bench = receive
