@@ -191,7 +191,10 @@ now. Where the cover is not built yet, the item is on the pending list in
        (now on one core) and the model bench's simulations run at low priority, so the
        macro's long benches keep their cores. A clean-clone run of commit 4f0e59d then
        took 25.4 minutes (153 CPU minutes), with the active bench started 11.5 minutes
-       in.
+       in. The active bench then moved to KLU, trtol 14 up to READY and four periods
+       after it. ``signoff sim signoff/slicer.toml active --corner typical`` on commit
+       94fbb70 took 298 CPU seconds and read 9.6359 uA, where the deck of commit 77bf002
+       run beside it took 568 s and read 9.6369 uA.
    * - 17
      - When a carrier stops, the follower turns off and only its 200 nA sink discharges
        about 2 pF, at 0.1 V/us. A -21 dBm pulse kept DOUT at 1 for 5 us after it ended.

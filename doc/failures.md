@@ -205,6 +205,34 @@ run that showed it is named where it matters.
   cuts the margin next to codes 16 and 48 to about 1.1 sigma. Exact codes are now checked
   with the model's noise set to zero, and the same cases run again with it, where a
   neighbouring code is accepted only if its boundary lies within 3 sigma of the offset.
+- The active bench took 11 CPU minutes at typical, almost all of it on the clock edges.
+  The deck of commit 77bf002, run in signoff's run folder at typical with only its
+  control block changed, took about 270 accepted time points a period, four fifths of
+  them within 20 ns of an edge, with 4.5 Newton iterations each, and spent three
+  quarters of its time loading the devices. A 100 ns maximum step moved the figure from
+  9.64 to 10.12 uA, so the 20 ns print step stays. The bench now solves with KLU (the
+  same 9.63687 uA as the Sparse solver), runs the wake-up up to READY at trtol 14 and
+  averages four periods at trtol 7 from the second rising edge after READY. At trtol 24
+  and 30 the gate-level logic lost count and READY rose at 16 us with code 0, so the
+  deck also fails on a READY earlier than 28 us after PD is released. ngspice applies a
+  new xtrtol at a resume only in a circuit with an XSPICE A device (`option trtol` after
+  `tran` is not applied at all), so the deck carries an unused digital inverter.
+- `meas avg` does not interpolate at the ends of its window. Periods of the active bench
+  that began and ended between time points in the quiet part of the clock, which are
+  20 ns apart, read up to 0.4% apart. The bench now integrates the supply currents with
+  `meas integ`, which interpolates, over periods that begin on a rising edge. Twelve
+  periods from the first rising edge after READY then read 9.6358 to 9.6433 uA, except
+  the first, which read 0.05% lower.
+- The receive bench spends four fifths of its CPU time inside the carrier. The deck of
+  commit 77bf002 with a `rusage` after each segment took 75 s up to the carrier, 382 s
+  for its 3.3 us at trtol 3 and 13 s after it, at typical. The carrier takes about
+  110,000 time points, 40 a carrier cycle, and the detector alone behind the match takes
+  as many, so the RF path sets the step and the rest of the macro is solved at each
+  point. On the detector alone the -40 dBm step read 8.53 mV at trtol 0.3 and 8.45 mV at
+  trtol 3. Gear took 40% more points for 7.56 mV, trtol 7 saved a fifth of the points
+  for 7.63 mV, and KLU, which saves a quarter in the active bench, gave no gain (467 s
+  for the whole bench against 454 s with Sparse, side by side). The receive bench is
+  unchanged.
 
 ## Planted faults
 
