@@ -531,6 +531,7 @@ setplot const
 
 * The latch's windows, one at each judged edge the bench names, from 0.3 ns before LCLK
 * rises. Their 100 ps grid sits 50 ps off the slow steps and the clock's breakpoints.
+* The draws come from the run's own seed, as trrandom's do.
 if $?window_first = 0 | $?window_pitch = 0 | $?window_count = 0
   echo "comparator_noise: the bench names no judged edges for the latch's noise"
   quit 1
@@ -547,7 +548,6 @@ let window = floor(pair/points_per_window)
 let step = pair - window*points_per_window
 let inside = (step gt 0)*(step lt window_steps)
 let times = $window_first + window*$window_pitch + window_offset + step*window_step
-setseed 7
 foreach name li1 li2 lp1 lp2 ln1 ln2 lt check1 check2 check3 check4
   let values = sgauss(index)*inside
   let points = (1 - odd)*times + odd*values
