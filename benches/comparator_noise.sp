@@ -236,9 +236,12 @@ while level < level_count
 end
 let area = area*level_repeats/(level_repeats - 1)*level_spacing
 echo "ones per level: $&ones"
+
+* at most 5% ones at the lowest level and 5% zeros at the highest, counted in decisions
+let allowed = floor(0.05*level_repeats + 1e-6) + 0.25
 let p_low = p[0]
 let p_high = p[level_count - 1]
-if p_low > 0.05 | p_high < 0.95
+if ones[0] > allowed | level_repeats - ones[level_count - 1] > allowed
   echo "comparator_noise: the levels do not bracket the trip point, p from $&p_low to $&p_high"
   quit 1
 end

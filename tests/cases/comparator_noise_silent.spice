@@ -1,0 +1,4 @@
+* bench: comparator_noise
+* expect: missing input_mv_rms
+* the known comparator without its noise
+.param stand_offset = -0.25m
