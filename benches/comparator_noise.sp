@@ -185,7 +185,7 @@ while decision < count
 end
 alter @vlevel_p[pwl] = points_p
 alter @vlevel_n[pwl] = points_n
-save dout_a decided check_slow check_fast1 check_fast2 check_fast3 check_fast4
+save dout_a decided xcomp.sp xcomp.sn check_slow check_fast1 check_fast2 check_fast3 check_fast4
 let stop = first_edge + (settle_edges + count - 0.5)*period
 tran 10n $&stop
 .endc
@@ -196,6 +196,39 @@ tran 10n $&stop
 set scurve_plot = $curplot
 let tran_end = time[length(time) - 1]
 set scurve_end = "$&tran_end"
+let held_diff = v(xcomp.sp) - v(xcomp.sn)
+
+* The difference held on SP and SN as the latch's window opens, about each level's own
+* mean, is the noise of everything ahead of the latch. Referred to the input by the
+* track gain, the rest of the S-curve's width is the latch's own part.
+setplot new
+let held_at = first_edge + (settle_edges + vector(count))*period + $window_offset
+setscale held_at
+let held = interpolate({$scurve_plot}.held_diff)
+if length(held) ne count
+  echo "comparator_noise: no held difference on SP and SN"
+  quit 1
+end
+let level_sum = vector(level_count)*0
+let level_squares = vector(level_count)*0
+let decision = 0
+while decision < count
+  let slot = sequence[decision]
+  let level_sum[slot] = level_sum[slot] + held[decision]
+  let level_squares[slot] = level_squares[slot] + held[decision]^2
+  let decision = decision + 1
+end
+let spread = mean(level_squares - level_sum^2/level_repeats)*level_count/(count - level_count)
+let held_mv_rms = -1
+let held_mv_rms = sqrt(spread)*1e3
+let held_input_mv_rms = held_mv_rms/$nm_gain
+if held_input_mv_rms < 1e-3
+  echo "comparator_noise: the held difference has no spread"
+  quit 1
+end
+echo "held_mv_rms = $&held_mv_rms"
+echo "held_input_mv_rms = $&held_input_mv_rms"
+
 setplot new
 let read_at = first_edge + (settle_edges + vector(count) + 0.4)*period
 if read_at[count - 1] > $scurve_end
