@@ -29,10 +29,11 @@ if check_slow_rms le 0 | check_slow_ratio < 0.85 | check_slow_ratio > 1.15
   quit 1
 end
 
-* four reset switches on 200 fF, read at the end of each window
+* four reset switches on 200 fF, read 1 ns before the end of each window, where their
+* 1 ns time constant has long settled and the drivers have not yet wound down
 setplot new
 let check_at = $window_first + vector($window_count)*$window_pitch + $window_offset
-let check_at = check_at + $window_steps*window_step
+let check_at = check_at + $window_steps*window_step - 1n
 setscale check_at
 let check_sum = 0
 foreach node check_fast1 check_fast2 check_fast3 check_fast4

@@ -2,7 +2,7 @@
 
 .param slow_step = 20n
 .param slow_start = {first_edge + 3.7n}
-.param window_step = 100p
+.param window_step = 50p
 .param window_length = 6n
 .param shadow_delta = 1m
 .param sample_draw = {first_edge + 0.6*period + 13p}
@@ -48,12 +48,12 @@
 
 * Slowly varying noise, sized from the track phase's operating point. The preamplifier
 * stages, the DAC and the sources are filtered by the stages' poles (1.2 and 9.5 MHz at
-* typical), so each source is held for 20 ns steps, which keep 95% of the second stage's
-* own noise in rms and over 99% of the rest while costing about 200 timepoints a period.
-* The steps start 3.7 ns off the clock's grid, because steps that fall on its
-* breakpoints can stop the transient with no message. Each is a seeded voltage source
-* driving a current, because a current source with trrandom gave no noise after "dc 0"
-* and three times too much without it.
+* typical), so each source is held for 20 ns steps, which cost about 200 timepoints a
+* period. At the sampling instant, 18 ns into a step, the steps keep about 90% of the
+* second stage's own noise in rms and 98% of the rest. They start 3.7 ns off the clock's
+* grid, because steps that fall on its breakpoints can stop the transient with no
+* message. Each is a seeded voltage source driving a current, because a current source
+* with trrandom gave no noise after "dc 0" and three times too much without it.
 .subckt slow_noise a b size=0
 vnz nz 0 dc 0 trrandom(2 {slow_step} {slow_start} 1 0)
 bnoise a b i = {size}*v(nz)
@@ -80,11 +80,13 @@ xdac_n xcomp.outn 0 slow_noise size={sig_dac_n}
 * Latch channel noise. As in the latch's own noise bench, two copies of each core device
 * at its own terminal voltages give gm + gds at every instant, and a current of density
 * gamma 4kT (gm + gds) is injected from drain to source. The latch integrates for a few
-* hundred picoseconds, so its noise needs points 100 ps apart, and a trrandom grid that
-* fine would cost about 30000 timepoints a period. The drivers are therefore seeded PWL
+* hundred picoseconds, so its noise needs points 50 ps apart, and a trrandom grid that
+* fine would cost about 60000 timepoints a period. The drivers are therefore seeded PWL
 * sources, Gaussian only in a 6 ns window from just before LCLK rises at each judged
-* edge and zero elsewhere, built by the control part once the windows are known. Linear
-* interpolation between independent points has the same low-frequency density as a held step.
+* edge and zero elsewhere, built by the control part once the windows are known.
+* Straight lines between independent points have the same low-frequency density as held
+* steps and lose less above it: 2.3% of kT/C in power on a 1 ns RC, against 3.3% for
+* steps of 100 ps.
 .subckt window_noise_pfet_lvt d g s b nz gamma=1 w=1
 xa sh_da sh_g sh_s b sky130_fd_pr__pfet_01v8_lvt L=0.5 W={w} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w + 0.29)} ps={2*(w + 0.29)}
 xb sh_db sh_g2 sh_s b sky130_fd_pr__pfet_01v8_lvt L=0.5 W={w} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w + 0.29)} ps={2*(w + 0.29)}
@@ -530,7 +532,7 @@ delete all
 setplot const
 
 * The latch's windows, one at each judged edge the bench names, from 0.3 ns before LCLK
-* rises. Their 100 ps grid sits 50 ps off the slow steps and the clock's breakpoints.
+* rises. Their 50 ps grid sits 25 ps off the slow steps and the clock's breakpoints.
 * The draws come from the run's own seed, as trrandom's do.
 if $?window_first = 0 | $?window_pitch = 0 | $?window_count = 0
   echo "comparator_noise: the bench names no judged edges for the latch's noise"
