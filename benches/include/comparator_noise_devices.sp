@@ -10,6 +10,7 @@
 .param check_slow_r = 1meg
 .param check_slow_c = 100f
 .param check_fast_c = 200f
+.param slow_scale = 1
 
 * sizes, zero until the control part below sets them
 .param sig_source = 0
@@ -54,28 +55,29 @@
 * grid, because steps that fall on its breakpoints can stop the transient with no
 * message. Each is a seeded voltage source driving a current, because a current source
 * with trrandom gave no noise after "dc 0" and three times too much without it.
+* slow_scale = 0 silences them and leaves the latch's own noise and the switches' draws.
 .subckt slow_noise a b size=0
 vnz nz 0 dc 0 trrandom(2 {slow_step} {slow_start} 1 0)
 bnoise a b i = {size}*v(nz)
 .ends
 
-xsource_p srcp inp slow_noise size={sig_source}
-xsource_n srcn inn slow_noise size={sig_source}
+xsource_p srcp inp slow_noise size={slow_scale*sig_source}
+xsource_n srcn inn slow_noise size={slow_scale*sig_source}
 
-xpre_in_p xcomp.xpre.tail xcomp.outp slow_noise size={sig_pre_in}
-xpre_in_n xcomp.xpre.tail xcomp.outn slow_noise size={sig_pre_in}
-xpre_tail vdda xcomp.xpre.tail slow_noise size={sig_pre_tail}
-xpre_load_p xcomp.outp 0 slow_noise size={sig_pre_load}
-xpre_load_n xcomp.outn 0 slow_noise size={sig_pre_load}
+xpre_in_p xcomp.xpre.tail xcomp.outp slow_noise size={slow_scale*sig_pre_in}
+xpre_in_n xcomp.xpre.tail xcomp.outn slow_noise size={slow_scale*sig_pre_in}
+xpre_tail vdda xcomp.xpre.tail slow_noise size={slow_scale*sig_pre_tail}
+xpre_load_p xcomp.outp 0 slow_noise size={slow_scale*sig_pre_load}
+xpre_load_n xcomp.outn 0 slow_noise size={slow_scale*sig_pre_load}
 
-xgain_in_p xcomp.xgain.tail xcomp.outp2 slow_noise size={sig_gain_in}
-xgain_in_n xcomp.xgain.tail xcomp.outn2 slow_noise size={sig_gain_in}
-xgain_tail vdda xcomp.xgain.tail slow_noise size={sig_gain_tail}
-xgain_load_p xcomp.outp2 0 slow_noise size={sig_gain_load}
-xgain_load_n xcomp.outn2 0 slow_noise size={sig_gain_load}
+xgain_in_p xcomp.xgain.tail xcomp.outp2 slow_noise size={slow_scale*sig_gain_in}
+xgain_in_n xcomp.xgain.tail xcomp.outn2 slow_noise size={slow_scale*sig_gain_in}
+xgain_tail vdda xcomp.xgain.tail slow_noise size={slow_scale*sig_gain_tail}
+xgain_load_p xcomp.outp2 0 slow_noise size={slow_scale*sig_gain_load}
+xgain_load_n xcomp.outn2 0 slow_noise size={slow_scale*sig_gain_load}
 
-xdac_p xcomp.outp 0 slow_noise size={sig_dac_p}
-xdac_n xcomp.outn 0 slow_noise size={sig_dac_n}
+xdac_p xcomp.outp 0 slow_noise size={slow_scale*sig_dac_p}
+xdac_n xcomp.outn 0 slow_noise size={slow_scale*sig_dac_n}
 
 * Latch channel noise. As in the latch's own noise bench, two copies of each core device
 * at its own terminal voltages give gm + gds at every instant, and a current of density
