@@ -348,6 +348,7 @@ if vecmin(reset_rms) le 0
   echo "comparator_noise: no reset noise figure"
   quit 1
 end
+let sample_ms = -1
 let sample_ms = (($total_sp)^2 - ($total_outp2)^2 + ($total_sn)^2 - ($total_outn2)^2)/2
 if sample_ms le 0
   echo "comparator_noise: no kT/C left by the sampling switches"

@@ -91,6 +91,8 @@ empty. The recovery and latch noise rows are the project's own and run outside C
 | logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
 | recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext |
 | latch_noise (own, printed) | latch_noise.sampled_mv_rms at SP - SN | printed | 3.56 (0.44 at the input) | 2.24 (0.24) | 5.12 (0.76) | crossings record, ext, outside CI, commit d153db6 |
+| comparator_noise (own, printed) | comparator_noise.input_mv_rms, S-curve of the whole comparator with device noise in every block | printed | 0.089 | | 0.094 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
+| step_noise (own row) | step_noise.wrong_decisions, the step row's case over 100 trials with device noise | 0 decisions | 0 | | 0 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
 
 The noise row is an estimate from .noise with the comparator in track, which cannot see
 the latch regenerate. The latch noise record estimates the latch's own part from an
@@ -249,8 +251,8 @@ On a fresh machine two commands do all the set-up and runs:
 | `make model-sweep`, `make model-long` | the model's records of bits in error against RF level and of a long pattern, into `doc/` |
 | `make datasheet` | runs the datasheet's benches into `build/datasheet/` (about 27 CPU minutes, the offset samples on two cores) and draws the PNGs and their captions into `doc/plots/` |
 
-The records that are too long for CI (the recovery case, the drift case, the latch's own noise and the
-crossings of the supply, temperature and passive ranges) run from
+The records that are too long for CI (the recovery case, the drift case, the latch's own noise, the
+whole comparator's noise and the crossings of the supply, temperature and passive ranges) run from
 `crossings/crossings.toml`, for example
 `signoff sim crossings/crossings.toml recovery --corner slow_cold`, and are kept in
 `doc/crossings.md`. Recovery from the absolute maximum runs the recovery bench with its

@@ -266,6 +266,108 @@ few femtofarads, so both its channel noise and the kT/C left by its reset switch
 back to several millivolts at its input. A gain of 8 ahead of it does not make that
 small.
 
+## The whole comparator's noise in transient
+
+With the second stage ahead of the sampler, the latch's own noise reaches the input
+divided by about 64, and the sum of the .noise figure and the latch record's part
+predicts about 0.11 mV rms at typical. Two benches check that sum in transient on the
+whole comparator. Each runs the `comparator` subcircuit with its bias, the level
+shifters as in the kickback bench, trim code 32 and SEARCH low, on two 100 kOhm sources
+at the 1 MHz clock, with device noise injected in every block by
+`benches/include/comparator_noise_devices.sp`. `benches/comparator_noise.sp` draws an
+S-curve and `benches/step_noise.sp` runs the specification's step case.
+
+| Block | Devices | Size | Injection |
+|---|---|---|---|
+| sources | the two 100 kOhm resistors | 4kT/R | a current across each, held for 20 ns steps |
+| preamp, gain_stage | input pair (four fingers a side), tail units (16 and 8), load strings | gamma 4kT (gm + gds) of one finger or unit at its own voltages, times their number; 4kT G of a replica string | a current from drain to source, or across the string, held for 20 ns steps |
+| trim_dac | the active units (32 on OUTP and 31 on OUTN at code 32) | gamma 4kT (gm + gds) of one unit, times their number | a current from each output, held for 20 ns steps |
+| sampler | sampling switches, equaliser | the noise on SP and SN that the second stage's outputs do not carry, from .noise in track; twice that power across SP and SN for the equaliser | drawn once a period while the switch conducts |
+| latch | input pair, both cross-coupled pairs, tail | gamma 4kT (gm + gds) at every instant, as in the latch's own bench | PWL points 50 ps apart in a 6 ns window from 0.3 ns before LCLK rises, at each judged edge |
+| latch | reset switches on X1, X2, DN and DP | kT/C from .noise in reset | drawn once a period while the switch conducts |
+
+Gamma is the kit's white channel noise over 4kT (gm + gds) on a replica of each device at
+its own voltages, the latch's at its metastable point. The 20 ns steps keep about 90% of
+the second stage's own noise in rms at the sampling instant and 98% of the rest. The
+latch's windows cover its integration and regeneration, which end about 5 ns after LCLK
+rises at typical. A switch's draw pulls its node to the draw through copies of the
+switch, so the node holds it when the switch opens. Flicker noise is not injected, so the
+transient compares with the part of the .noise spectrum above 10 kHz
+(`track_above_10k_mv_rms`), which at typical is 2% below the whole. Every run also checks
+two known cases, 1 MOhm on 100 fF with the 20 ns steps and four reset switches on 200 fF
+with the latch's windowed drivers, which must give kT/C within 15% and 20%.
+
+The S-curve bench first finds the trip point without noise, on a ladder of 31 levels
+40 uV apart, and then clocks 11 levels 70 uV apart about it, 20 decisions each, stepping
+through them by four. The width comes from the area under p(1 - p), as in the latch's own
+bench, and with 220 decisions it carries about 13% of statistical spread. The bench also
+reads SP - SN as each latch window opens. Its spread about each level's mean, over the
+track gain, is the noise of everything ahead of the latch (`held_input_mv_rms`, with
+about 5% of spread).
+
+Each run is `signoff sim crossings/crossings.toml comparator_noise --corner CORNER`, on
+commit 0183981 at typical and 4a0d262 at fast_hot. The benches behave the same on both,
+because the later commit only adds `slow_scale`, which stays 1. The .noise sum takes `signoff sim signoff/slicer.toml
+noise --corner CORNER` (commit 3aab3c1 at typical, 4a0d262 at fast_hot, the same circuits)
+and the latch record above (3.56 and 5.12 mV at SP - SN) over the track gain.
+
+| Corner | S-curve | Ahead of the latch | .noise on the 100 kOhm sources, whole and above 10 kHz | Sum with the latch record | noise bench with the detector, and its sum | Trip point, clean and with noise | CPU |
+|---|---|---|---|---|---|---|---|
+| typical | 0.089 mV rms | 0.071 mV rms | 0.077, 0.076 mV rms | 0.095 mV rms | 0.098, 0.113 mV rms | +0.26, +0.26 mV | 17.5 min |
+| fast_hot | 0.094 mV rms | 0.082 mV rms | 0.087, 0.085 mV rms | 0.114 mV rms | 0.110, 0.133 mV rms | +0.26, +0.28 mV | 16.3 min |
+
+The track gain is 64.5 and 68.7, the sampling switches leave 0.46 and 0.50 mV on each
+sampled node, and the reset switches 0.98 and 1.06 mV on X and 0.60 and 0.65 mV on D. The
+known cases read 0.96 and 1.00 of kT/C at both corners, because the two corners draw the
+same sequence from the run's seed. An earlier typical run with the latch's points 100 ps
+apart (commit 569bb94, other draws) read 0.073 mV with 0.072 mV ahead of the latch.
+
+Ahead of the latch the transient reads 6% and 4% below .noise above 10 kHz, within its
+own spread and the 2% that the 20 ns steps lose, so the injected sources and their sizes
+stand. The S-curve reads 6% and 18% below the sum with the latch record, half a standard
+deviation of its spread at typical and 1.4 at fast_hot, and every run so far has read
+below it. Part of that is the latch record itself, which overstates its reset noise. Its
+.noise of X1 also counts the channel noise of the copy switch that draws the reset noise,
+which doubles the power there: it reads 1.37 mV rms on X against 0.98 mV here, where the
+copies are left out of .noise.
+
+The latch's own part in the comparator was then read directly, with every source ahead
+of the latch silenced and narrower levels (`signoff sim crossings/crossings.toml
+comparator_noise --corner CORNER --at slow_scale=0 --at level_step=LEVEL_STEP` on commit
+4a0d262). What is left is the latch and the sampling switches' kT/C, whose part the held
+difference gives.
+
+| Corner | Levels apart | S-curve | Sampling switches | Latch alone, at the input and at SP - SN | Latch record at SP - SN | CPU |
+|---|---|---|---|---|---|---|
+| typical | 25 uV | 0.027 mV rms | 0.009 mV rms | 0.025 mV, 1.6 mV rms | 3.56 mV rms | 14.9 min |
+| fast_hot | 35 uV | 0.027 mV rms | 0.009 mV rms | 0.026 mV, 1.8 mV rms | 5.12 mV rms | 14.9 min |
+
+In the comparator the latch adds a half to a third of the record's noise, and its part
+at the input is about 0.025 mV rms at both corners, a third of the part ahead of it. The
+doubled reset noise can explain at most a factor of 1.41 of that. The latch record's bench
+also resets the latch for only 5 ns of its 25 ns period, against about 500 ns here, and
+whether that adds noise there has not been checked. With the latch's
+part from these runs, the whole noise on the 100 kOhm sources is 0.080 and 0.089 mV rms
+(the white .noise figure and the latch's part added in power), which the S-curves above
+meet within their spread. With the detector as source in place of the 100 kOhm sources,
+the same sum is 0.102 mV rms at typical and 0.113 mV rms at fast_hot, below the 0.15 mV
+stretch target.
+
+`benches/step_noise.sp` runs 100 trials of five periods each, alternating in sign: 300 mV
+for 2.9 us, then 1 mV of opposite sign from an edge, judged at the edge 2 us later. The
+code is set to 32 directly, where the S-curve bench puts the trip point at +0.26 mV at both
+corners, within the step of about 0.47 mV. The bench also requires every decision 1.9 us
+into each 300 mV step to be right. Each run is `signoff sim crossings/crossings.toml
+step_noise --corner CORNER`.
+
+| Corner | Commit | Wrong decisions after -300 mV (to +1 mV) | after +300 mV (to -1 mV) | CPU |
+|---|---|---|---|---|
+| typical | 0183981 | 0 of 50 | 0 of 50 | 21.8 min |
+| fast_hot | 4a0d262 | 0 of 50 | 0 of 50 | 21.2 min |
+
+With the trip point 0.26 mV off zero, the nearer of the two 1 mV steps is 0.74 mV from it,
+about eight standard deviations of the noise, so no wrong decision is expected in 100.
+
 ## Calibration under the whole noise
 
 trim_search keeps or drops each bit on one idle-input decision, so the comparator's noise
