@@ -105,6 +105,8 @@ the project's own and run in CI, but they came after the CI run, so their figure
 | logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
 | recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext |
 | input_noise, input_noise_extremes (own) | input_noise.input_mv_rms, comparator in track from .noise and latch from an S-curve, referred through the measured gain | at most 0.15 mV at typical, 0.20 mV at slow_cold and fast_hot | 0.507 (latch 0.483, comparator 0.151) | 0.357 (0.327, 0.143) | 0.565 (0.541, 0.163) | signoff sim, commit 6405fe5, ext; unmet, pending |
+| comparator_noise (own, printed) | comparator_noise.input_mv_rms, S-curve of the whole comparator with device noise in every block | printed | 0.089 | | 0.094 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
+| step_noise (own row) | step_noise.wrong_decisions, the step row's case over 100 trials with device noise | 0 decisions | 0 | | 0 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
 
 The noise row is an estimate from .noise with the comparator in track, which cannot see
 the latch regenerate. The input_noise bench adds the latch's own noise, from an S-curve of
@@ -276,8 +278,8 @@ On a fresh machine two commands do all the set-up and runs:
 | `make model-sweep`, `make model-long` | the model's records of bits in error against RF level and of a long pattern, into `doc/` |
 | `make datasheet` | runs the datasheet's benches into `build/datasheet/` (about 27 CPU minutes, the offset samples on two cores) and draws the PNGs and their captions into `doc/plots/` |
 
-The records that are too long for CI (the recovery case, the drift case and the crossings
-of the supply, temperature and passive ranges) run from
+The records that are too long for CI (the recovery case, the drift case, the latch's own noise, the
+whole comparator's noise and the crossings of the supply, temperature and passive ranges) run from
 `crossings/crossings.toml`, for example
 `signoff sim crossings/crossings.toml recovery --corner slow_cold`, and are kept in
 `doc/crossings.md`. Recovery from the absolute maximum runs the recovery bench with its
