@@ -3,6 +3,7 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/preamp.spice
+.include $ROOT/build/netlist/gain_stage.spice
 .include $ROOT/build/netlist/trim_dac.spice
 .include $ROOT/build/netlist/sampler.spice
 .include $ROOT/build/netlist/latch.spice
