@@ -72,6 +72,8 @@ if tready gt 33.5u
 end
 
 * four whole clock periods from the second rising edge after READY
+* Twelve periods after READY read within 0.08% of each other, except the first, which
+* read 0.05% low, so that one is skipped.
 let kready = ceil((tready - tclk0)/1u)
 let tstart = tclk0 + (kready + 1)*1u
 let tend = tstart + 4u
