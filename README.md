@@ -73,94 +73,85 @@ all three corners, outside CI).
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit d6f4027 (HOME
-empty), started at 05:19 on 2026-12-26 with nothing else running ("CI run"). Two earlier
-clean-clone runs (4f0e59d and 1309261) gave the same figures to the last digit. "Ext" means
-the preamplifier, trim DAC, sampler and latch were simulated from their extracted layouts
-(capacitance only). The detector, bias and level shifters are schematics everywhere.
-"Model" is the real-number model with the parameters that its bench fitted at that
-corner in the same run. Where a row is held at one corner only, the other columns are
-empty. The recovery row is the project's own and runs outside CI. The input noise rows are
-the project's own and run in CI, but they came after the CI run, so their figures are from
-`signoff sim` runs of commit 6405fe5.
+The figures below come from `bash .ci/run` on a clean clone of commit c7e5a1b (HOME
+empty, shared/ beside it), started at 12:22 on 2026-12-26 with nothing else running ("CI
+run"). An earlier clean-clone run of b768e37 gave the same sign-off figures to the last
+digit. Four of its tests failed: two because its folder name had capital letters, which
+ngspice lowers in the path of the RTL image, and two because the comparator phase decks
+lacked the second stage's netlist (mended in dc40d75). "Ext" means the preamplifier's two stages, trim DAC,
+sampler and latch were simulated from their extracted layouts (capacitance only). The
+detector, bias and level shifters are schematics everywhere. "Model" is the real-number
+model with the parameters that its bench fitted at that corner in the same run. Where a
+row is held at one corner only, the other columns are empty. Rows marked "own" are the
+project's own, not the specification's.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
 | function_typical, carrier | receive.errors | 0 bits | 0 | 0 | 0 | CI run, ext |
 | wakeup | receive.wake_us | at most 50 us | 29.3 | 29.3 | 29.3 | CI run, ext |
 | step | step.errors | 0 decisions | 0 | 0 | 0 | CI run, ext |
-| kickback | kickback.peak_mv | at most 1.0 mV | 0.085 | 0.057 | 0.509 | CI run, ext |
-| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | -0.38 to +0.46 (mean +0.04, sigma 0.141) | | | CI run, ext, detector as the source |
-| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma | printed | -9.0 to +9.5 (mean +0.29, sigma 3.09) | | | CI run, ext |
-| noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.151 (comparator 0.125, detector 0.086) | | | CI run, ext; unmet |
-| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.22 | 0.19 | 0.46 | CI run, ext |
+| kickback | kickback.peak_mv | at most 1.0 mV | 0.020 | 0.012 | 0.101 | CI run, ext |
+| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | -0.44 to +0.44 | | | CI run, ext, detector as the source |
+| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma | printed | -7.14 to +6.30 | | | CI run, ext |
+| noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.098 | | | CI run, ext |
+| input_noise, input_noise_extremes (own) | model.input_mv_rms, comparator in track from .noise and latch from an S-curve, root sum of squares | at most 0.15 mV at typical, 0.20 mV at slow_cold and fast_hot | 0.114 (latch 0.057, track 0.098) | 0.097 (0.035, 0.090) | 0.120 (0.048, 0.110) | CI run, ext |
+| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.23 | 0.20 | 0.47 | CI run, ext |
 | logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.38 | 0.90 to 1.33 | 3.12 to 4.17 | CI run, synthesised netlist on the kit's cells, analog blocks ext |
-| active | active.idd_ua | at most 20 uA | 9.64 | | | CI run, ext |
+| active | active.idd_ua | at most 20 uA | 11.56 | | | CI run, ext |
 | startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.19 | CI run, ext |
-| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.00 (-50.39 dBm) | +0.06 (-50.90 dBm) | -0.02 (-49.65 dBm) | CI run, model against the transistors through the match (preamplifier ext) |
+| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.00 | +0.06 | -0.02 | CI run, model against the transistors through the match (preamplifier ext) |
 | model_pattern | model.pattern_errors, 8 bits at -45 dBm, slow_cold parameters at 0 C | 0 bits (stretch) | | 0 | | CI run, model |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 checks, 0 outputs | 0, 0 | | | CI run, Icarus around the model's typical parameters |
-| cal_typical, cal_slow_cold, cal_fast_hot (own) | calibration.cal_3sigma_mv_CORNER, worse of mean +- 3 sigma of 500 wake-ups | within +-1.0 mV | -1.23 | -0.86 | +1.83 | `signoff sim signoff/slicer.toml calibration --corner typical`, commit b73731b, Icarus around each corner's model parameters with the whole noise of record; typical and fast_hot unmet |
+| cal_typical, cal_slow_cold, cal_fast_hot (own) | calibration.cal_3sigma_mv_CORNER, worse of mean +- 3 sigma of 500 wake-ups | within +-1.0 mV | -0.54 | -0.49 | -0.56 | CI run, Icarus around each corner's model parameters with its whole noise |
 | flow_routing, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns (worst of ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | 0 violations, slack at least 0 | 0, 19.985 ns, 0.081 ns | | | CI run, routed |
 | logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
-| recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext |
-| input_noise, input_noise_extremes (own) | input_noise.input_mv_rms, comparator in track from .noise and latch from an S-curve, referred through the measured gain | at most 0.15 mV at typical, 0.20 mV at slow_cold and fast_hot | 0.507 (latch 0.483, comparator 0.151) | 0.357 (0.327, 0.143) | 0.565 (0.541, 0.163) | signoff sim, commit 6405fe5, ext; unmet, pending |
+| recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext, before the second stage |
 | comparator_noise (own, printed) | comparator_noise.input_mv_rms, S-curve of the whole comparator with device noise in every block | printed | 0.089 | | 0.094 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
 | step_noise (own row) | step_noise.wrong_decisions, the step row's case over 100 trials with device noise | 0 decisions | 0 | | 0 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
 
-The noise row is an estimate from .noise with the comparator in track, which cannot see
-the latch regenerate. The input_noise bench adds the latch's own noise, from an S-curve of
-the latch with its device noise injected in transient and its inputs held by the sampler
-as in the macro, referred to the input through the gain that the same bench measures. At
-typical the latch reads 3.9 mV rms at SP - SN and 0.48 mV at the comparator input, so the
-macro's input-referred noise is 0.51 mV rms, well above the 0.15 mV target. The latch's
-part carries about 16% of statistical scatter from its 150 decisions, and the bench takes
-3 to 4 CPU minutes a corner (see the crossings record). With THR = 2 (1 mV) an idle input would then decide 1 on
-about 2% of the clock edges, so this is the first thing to mend. Neither the noise row
-(three recorded attempts in the design failures, best figure 0.151 mV) nor the latch's
-own noise has been improved yet. The signoff run prints the noise row as an unmet
-stretch row, and both input noise rows are on the pending list.
+The whole input-referred noise is the comparator in track from .noise, with the detector
+and replica as its source and the sampled nodes' kT/C, and the latch's own noise from an
+S-curve with its device noise injected in transient and its inputs held by the sampler,
+referred to the input through the gain that the same runs measure. The model bench runs
+it beside its detector runs and takes it as the model's noise. Behind the second stage
+the latch adds 0.035 to 0.057 mV at the input, against 0.48 mV at typical behind the first
+stage alone. The latch's part carries about 16% of statistical scatter from its 150
+decisions. Outside CI, an S-curve of the whole comparator with device noise injected in
+every block gave 0.089 and 0.094 mV at typical and fast_hot on 100 kOhm sources, and the
+step row's case decided right in 100 noisy trials at both corners (crossings record).
 
-The noise also reaches the trim code, because the search keeps or drops each bit on one
-decision. The calibration bench runs 500 wake-ups in the model at each corner with the
-whole noise of record (0.47, 0.28 and 0.78 mV rms), and its own rows miss the 1 mV limit
-at typical and fast_hot. With the target of 0.15 mV at typical and 0.20 mV at slow_cold
-and fast_hot, it reads -0.61, -0.71 and -0.74 mV (crossings record, section Calibration
-under the whole noise). Without noise it reads 0.43 to 0.46 mV, and up to 46 of the 500
-dies end one code off, because the model's preamplifier pole has not quite settled from
-the previous trial's DAC change when the next decision is made.
+The calibration bench runs 500 wake-ups in the model at each corner with that corner's
+whole noise, and the calibrated residual stays within 0.56 mV at 3 sigma. Without noise
+up to 46 of the 500 dies end one code off, because the first stage's pole has not quite
+settled from the previous trial's DAC move when the next decision is made. That case is on
+the pending list until the transistors' settling is compared.
 
-The model agrees with the transistors within 0.06 dB at every corner. Its bench puts
-the transistors' RF_IN amplitude at -40 dBm at 59.1, 58.5 and 59.6 mV at typical,
-slow_cold and fast_hot. The planted circuit fault that should move a figure of the model
-and be caught by its row is still missing: four slips of the detector were tried (see the
-design failures), and each was either followed by the model's fit or stopped the model
-bench, which signoff does not count as a catch. It stands on the pending list.
+The model agrees with the transistors within 0.06 dB at every corner. The planted
+circuit fault that should move a figure of the model and be caught by its row is still
+missing. Eleven slips of the detector were tried (see the design failures), and each was
+either followed by the model's fit or stopped the model bench, which signoff does not
+count as a catch. It stands on the pending list.
 
-The drawn blocks' own rows, from the same CI run, all pass: the preamplifier's gain, the
-DAC's bit weights, the sampler's hold error and the latch's decision time, each with DRC
-clean and LVS matched. The planted faults are caught there as well (the sampler's missing
-mirror stub by its hold error, the latch's dummy gates by LVS), the macro's circuit fault
-(the sampling switches wired to the comparator inputs) by the kickback row, and the logic
-fault (the saturation test on the wrong bit) by the logic bench. The run took 25.1
-minutes on 8 cores (152 CPU minutes), with 203 test items passed and none failed. The
-active bench started 12.3 minutes in and took 11.7 minutes; each receive run took about
-17 minutes and each model bench about 6.
+The drawn blocks' own rows, from the same CI run, pass: both preamplifier stages' gains,
+the DAC's bit weights and the sampler's hold error, each with DRC clean and LVS matched.
+The latch's decide row misses at fast_hot since its bench holds SP and SN through the
+sampler, as the macro does: the trip point moves to between +1.0 and +1.5 mV at SP - SN,
+so a held +1 mV decides 0. Behind the two stages that is under 0.025 mV at the input, and
+the row is on the pending list. The macro's circuit fault (the sampling switches wired to
+the comparator inputs) is caught by the kickback row, the latch's dummy gates by LVS, and
+the logic fault (the saturation test on the wrong bit) by the logic bench. The sampler's
+planted layout fault is no longer caught: behind the second stage its unmirrored stub
+moves the held difference by only 0.4 mV, inside the hold row, and it is a listed miss.
 
-Since that run the latch's decision-time bench holds SP and SN through the sampler, as
-the macro does. It then decides +1 mV as 0 at fast_hot, where the trip point moves to
-between +1.0 and +1.5 mV at SP - SN, so the latch's decide row is pending (see the
-crossings record).
+The run took 13.9 minutes on 8 cores (91 CPU minutes), with 266 test items passed and none
+failed. The macro's spec group took 790 s and its faults 37 s. Summed over their corners
+and samples, with one thread a run, the benches took: receive 1502 s (three runs), model 1210 s (three runs, each
+with its noise runs beside the detector runs), offset 913 s (30 samples), step 452 s,
+active 296 s, powerdown 258 s, flow 205 s, kickback 113 s, calibration 26 s, and startup,
+noise and logic under 10 s each. The active bench started 5.7 minutes in.
 
-Power-down current at fast_hot is 0.46 nA. Until the latch's low-Vt input-pair dummies
-had their outer strips moved from VDDA to TL, they leaked 86 nA there (see the design
-failures). The untrimmed offset's worst of 9.5 mV sits inside the trim range of
-+-14.8 mV at typical (a step of 0.470 mV, from the slope of the trim code against the
-raw offset over the 30 samples, codes 22 to 50). Outside CI, with the DAC's
-units still two L=6 devices in series, the 30 samples gave a raw worst of 9.8 mV against
-+-12.9 mV at slow_cold and 9.0 mV against +-16.2 mV at fast_hot, calibrated to +0.37 and
-+0.43 mV. The single L=12 unit makes the step about 3% larger at typical and 5.5% larger
-at slow_cold, so those ranges can only have grown.
+Power-down current at fast_hot is 0.47 nA. The untrimmed offset's worst of 7.1 mV sits
+inside the trim range of +-14.8 mV at typical (a step of 0.47 mV).
 
 ## Model
 
