@@ -412,12 +412,12 @@ decision sees up to 0.12, 0.21 and 0.06 mV of the previous code, and the search 
 redundancy to undo a wrong bit. These errors are part of every figure above. Whether
 the transistors settle as slowly has not been checked.
 
-The input_noise bench of the macro's configuration (`scripts/input_noise.sh`) runs in CI
-at every corner. It first runs `benches/input_noise_track.sp`, the comparator in track
+The input noise runs (`scripts/input_noise.sh`) run in CI at every corner, inside the model
+bench, which takes their total as the model's noise. They first run `benches/input_noise_track.sp`, the comparator in track
 with the detector and replica as its source, as in the noise bench. That run prints the
 input-referred noise from .noise, integrated until the spectrum has fallen 40 dB
 (`track_mv_rms`), the gain from INP - INN to SP - SN at 1 kHz (`track_gain`) and the
-preamplifier's output common mode (`common_mode_v`). The latch noise deck then runs at that
+sampled nodes' common mode in track (`common_mode_v`). The latch noise deck then runs at that
 common mode, divides its sigma by that gain (`latch_mv_rms`) and adds the two parts as a
 root sum of squares (`input_mv_rms`). No gain is assumed, so a second stage in the
 preamplifier is followed. Two runs are needed because with the comparator's 300
@@ -426,7 +426,8 @@ ngspice's `.if`, which could have dropped them after .noise, stops on the kit's
 parameters.
 
 The runs below are `signoff sim signoff/slicer.toml input_noise --corner CORNER` on commit
-6405fe5, with the drawn blocks extracted. The scatter is one standard deviation of the
+6405fe5, with the drawn blocks extracted, before the second preamplifier stage was added
+(the figures with it are in the README's results, from the CI run). The scatter is one standard deviation of the
 latch's sigma from the binomial counts of 150 decisions, for a Gaussian S-curve of the
 measured width and trip point (`python3 scripts/scurve_scatter.py --sigma-mv 3.86
 --trip-mv 0.92` at typical). CPU is the whole bench, both runs, on one core.
@@ -493,4 +494,6 @@ At typical the latch gives three times the comparator's part at the input. Its X
 nodes hold a few femtofarads and it integrates for about 1.4 ns before the NMOS pair
 regenerates, so both its channel noise and the kT/C left by its reset switches refer back
 to several millivolts at its input, and a gain of 8 ahead of it does not make that small.
-More gain ahead of the latch, or a latch that integrates longer on larger nodes, would.
+The second preamplifier stage now puts a gain of about 64 ahead of it, and in the CI run
+of c7e5a1b the latch adds 0.057, 0.035 and 0.048 mV at the input at typical, slow_cold and
+fast_hot, for a whole noise of 0.114, 0.097 and 0.120 mV.
