@@ -486,7 +486,8 @@ in 11.55 and 10.98 ns at slow_cold. At fast_hot it decides +1 mV as 0, although 
 holds +0.99 mV when LCLK rises. Its trip point there lies between +1.0 and +1.5 mV
 (`--at vd=1.5m` decides both signs right, the slower in 4.86 ns). On 20 fF the same latch
 decided +-1 mV right at every corner, so the sampler's smaller load moves the trip point.
-At the comparator input that is 0.12 to 0.18 mV, which the trim search calibrates out with
+Behind the first stage alone that is 0.12 to 0.18 mV at the comparator input, and behind both
+stages under 0.025 mV, which the trim search calibrates out with
 the rest of the offset, but the latch's decide row fails at fast_hot and stands on the
 pending list. The latch_decide rows at the crossings above come from the 20 fF bench.
 
