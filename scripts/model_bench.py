@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -207,14 +208,16 @@ class NoiseRun:
         self.folder.mkdir(exist_ok=True)
         environment = dict(os.environ, SIGNOFF_DIR=str(self.folder))
         self.log = open(self.folder / "input_noise.out", "w")
+        # A session of its own, so that a stop also ends the ngspice runs under the script
         self.process = subprocess.Popen(["nice", "-n", "10", "bash", str(NOISE_SCRIPT)], env=environment,
-                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True,
+                                        start_new_session=True)
 
     def figures(self):
         try:
             code = self.process.wait(timeout=NOISE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
-            self.process.kill()
+            self.stop()
             raise BenchError(f"input noise ran past {NOISE_TIMEOUT_S} s")
         finally:
             self.log.close()
@@ -225,7 +228,7 @@ class NoiseRun:
 
     def stop(self):
         if self.process.poll() is None:
-            self.process.kill()
+            os.killpg(self.process.pid, signal.SIGKILL)
             self.process.wait()
         self.log.close()
 
@@ -325,9 +328,10 @@ def main():
                                 [f"+model_params={params}", "+level_dbm=-45", "+model_seed=1"],
                                 ["pattern_errors", "pattern_decision_errors"])
     except BenchError as error:
-        noise_run.stop()
         print(f"model bench: {error}")
         return 1
+    finally:
+        noise_run.stop()
 
     for name, value in values.items():
         print(f"param_{name} = {value:.6g}")

@@ -134,6 +134,27 @@ result(status != 0, "model: a parameter given twice in place of a missing one st
 status, _ = run_model("model_level_tb", CASES / "no_such.params")
 result(status != 0, "model: a missing parameter file stops the run")
 
+# The noise runs: their figures, a garbled figure and a failed run
+with tempfile.TemporaryDirectory() as folder:
+    script = Path(folder) / "noise.sh"
+    run_folder = Path(folder) / "run"
+    run_folder.mkdir()
+    original = bench.NOISE_SCRIPT
+    bench.NOISE_SCRIPT = script
+    try:
+        script.write_text("echo track_gain = 64\necho track_mv_rms = 0.1\necho latch_mv_rms = 0.05\n"
+                          "echo input_mv_rms = 0.1118\necho integration_ns = 1.4\n")
+        noise = bench.NoiseRun(run_folder).figures()
+        result(noise["input_mv_rms"] == 0.1118 and noise["track_gain"] == 64, "noise runs: figures read")
+        script.write_text("echo track_gain = 64\necho track_mv_rms = 0.1\necho latch_mv_rms = 0.05\n"
+                          "echo input_mv_rms = 0.1x\necho integration_ns = 1.4\n")
+        result(raises(bench.NoiseRun(run_folder).figures), "noise runs: a garbled total fails")
+        script.write_text("echo track_gain = 64\necho track_mv_rms = 0.1\necho latch_mv_rms = 0.05\n"
+                          "echo input_mv_rms = 0.1118\necho integration_ns = 1.4\nexit 1\n")
+        result(raises(bench.NoiseRun(run_folder).figures), "noise runs: a failed run fails")
+    finally:
+        bench.NOISE_SCRIPT = original
+
 # The bench itself, on a broken environment and a garbled simulator
 with tempfile.TemporaryDirectory() as folder:
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
