@@ -78,7 +78,10 @@ empty, shared/ beside it), started at 12:22 on 2026-12-26 with nothing else runn
 run"). An earlier clean-clone run of b768e37 gave the same sign-off figures to the last
 digit. Four of its tests failed: two because its folder name had capital letters, which
 ngspice lowers in the path of the RTL image, and two because the comparator phase decks
-lacked the second stage's netlist (mended in dc40d75). "Ext" means the preamplifier's two stages, trim DAC,
+lacked the second stage's netlist (mended in dc40d75). A later clean-clone run of 412f99f,
+which changes only the model bench's handling of its noise runs, its tests and the
+documents, gave the same figures in 13.2 minutes with 269 test items passed and none
+failed. "Ext" means the preamplifier's two stages, trim DAC,
 sampler and latch were simulated from their extracted layouts (capacitance only). The
 detector, bias and level shifters are schematics everywhere. "Model" is the real-number
 model with the parameters that its bench fitted at that corner in the same run. Where a
