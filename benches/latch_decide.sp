@@ -1,10 +1,12 @@
 * latch_decide: the latch, its inputs held by the sampler, decision time at 1 mV
 *
-* OUTP and OUTN sit 1 mV apart about the preamp's 0.43 V output common mode, each from a
-* 10 kOhm source, and the sampler holds SP and SN for the latch as in the macro, with the
-* comparator's wire estimates, so the latch's own kickback on them counts. CLK comes at
+* OUTP and OUTN sit 1 mV apart about the second preamplifier stage's 0.49 V output common
+* mode, each through that stage's 500 kOhm load with 15 fF, as in the sampler's own bench,
+* and the sampler holds SP and SN for the latch as in the macro, with the comparator's wire
+* estimates, so the latch's own kickback on them counts. CLK comes at
 * VDDA levels with 0.5 ns edges and the sampler makes LCLK from it. OUTP is above OUTN
-* for the edge at 1 us and below it for the edge at 2 us. DOUT_A drives 5 fF (the level
+* for the edge at 1 us and below it for the edge at 2 us. The sources swap at 1.7 us,
+* while the switches track, away from the clock's edges. DOUT_A drives 5 fF (the level
 * shifter).
 *
 * Figures:
@@ -13,17 +15,19 @@
 *   decide_ns                 the longer of the two, judged; printed only when DOUT_A
 *                             reads 1 after the first decision and 0 after the second
 
-.param vcm = 0.43
+.param vcm = 0.49
 .param vd = 1m
 .csparam vhalf = {vdd/2}
 
 vdda vdda 0 {vdd}
 vpd pd 0 0
 
-vsp outp_src 0 pwl(0 {vcm + vd/2} 1.5u {vcm + vd/2} 1.501u {vcm - vd/2})
-vsn outn_src 0 pwl(0 {vcm - vd/2} 1.5u {vcm - vd/2} 1.501u {vcm + vd/2})
-rsp outp_src outp 10k noisy=0
-rsn outn_src outn 10k noisy=0
+vsp outp_src 0 pwl(0 {vcm + vd/2} 1.7u {vcm + vd/2} 1.701u {vcm - vd/2})
+vsn outn_src 0 pwl(0 {vcm - vd/2} 1.7u {vcm - vd/2} 1.701u {vcm + vd/2})
+rsp outp_src outp 500k noisy=0
+rsn outn_src outn 500k noisy=0
+cop outp 0 15f
+con outn 0 15f
 
 vclk clk 0 pulse(0 {vdd} 1u 0.5n 0.5n 499.5n 1u)
 

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=LCLKB}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l11 lab=TL}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDDA}
-T {tail W=2 L=0.5: leaks only pA when off at 70 C, and decides 1 mV held on 20 fF in 6.2 ns at slow_cold, 2.9 ns at fast_hot (10.8 ns and 4.4 ns drawn, benches/latch_decide.sp)} 350 -120 0 0 0.2 0.2 {}
+T {tail W=2 L=0.5: leaks only pA when off at 70 C, and decides 1 mV held by the drawn sampler in 11.3 ns at slow_cold, 5.2 ns at fast_hot (drawn, benches/latch_decide.sp)} 350 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MI1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

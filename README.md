@@ -137,10 +137,11 @@ count as a catch. It stands on the pending list.
 
 The drawn blocks' own rows, from the same CI run, pass: both preamplifier stages' gains,
 the DAC's bit weights and the sampler's hold error, each with DRC clean and LVS matched.
-The latch's decide row misses at fast_hot since its bench holds SP and SN through the
-sampler, as the macro does: the trip point moves to between +1.0 and +1.5 mV at SP - SN,
-so a held +1 mV decides 0. Behind the two stages that is under 0.025 mV at the input, and
-the row is on the pending list. The macro's circuit fault (the sampling switches wired to
+The latch's decide row missed at fast_hot in that run, because its bench still fed the
+sampler as the first stage would (0.43 V through 10 kOhm). Fed as the second stage feeds
+it (0.49 V through 500 kOhm), the latch decides +-1 mV right at every corner, in 6.74,
+11.33 and 5.16 ns at typical, slow_cold and fast_hot, and the row passes (`signoff run
+signoff/latch.toml` on {COMMIT} and in the clean-clone run of that commit). The macro's circuit fault (the sampling switches wired to
 the comparator inputs) is caught by the kickback row, the latch's dummy gates by LVS, and
 the logic fault (the saturation test on the wrong bit) by the logic bench. The sampler's
 planted layout fault is no longer caught: behind the second stage its unmirrored stub

@@ -490,6 +490,10 @@ Behind the first stage alone that is 0.12 to 0.18 mV at the comparator input, an
 stages under 0.025 mV, which the trim search calibrates out with
 the rest of the offset, but the latch's decide row fails at fast_hot and stands on the
 pending list. The latch_decide rows at the crossings above come from the 20 fF bench.
+Those figures came from a bench that still fed the sampler at the first stage's 0.43 V
+through 10 kOhm. Fed as the second stage feeds it (0.49 V through 500 kOhm with 15 fF),
+the latch decides +-1 mV right at every corner, in 6.74, 11.33 and 5.16 ns at typical,
+slow_cold and fast_hot, and the row is met (design failures).
 
 At typical the latch gives three times the comparator's part at the input. Its X and D
 nodes hold a few femtofarads and it integrates for about 1.4 ns before the NMOS pair

@@ -124,14 +124,17 @@ run that showed it is named where it matters.
   --corner typical` on commit ad88c9c). A latch sized for noise was not tried, because 40 fF
   more on SP and SN had already cost 2.88 mV of kickback at fast_hot.
 
-- **Held by the sampler, the latch decides +1 mV as 0 at fast_hot.** Its own bench held
+- **Held by the sampler, the latch decided +1 mV as 0 at fast_hot.** Its own bench held
   SP and SN on 20 fF, and every corner decided +-1 mV right there. Driven through the
-  extracted sampler, which leaves SP and SN on about 7 fF with the comparator's wire
-  estimates, the trip point at fast_hot lies between +1.0 and +1.5 mV at SP - SN, so a
-  held +0.99 mV decides 0 (`signoff sim signoff/latch.toml latch_decide`, commit 5064a21).
-  Behind the two preamplifier stages that trip is under 0.025 mV at the comparator input
-  and the calibration trims it, but the latch's own row asks for the right sign at 1 mV,
-  so the row stays on the pending list. Not fixed yet.
+  extracted sampler from 10 kOhm sources at 0.43 V, the first stage's output common mode,
+  the trip point at fast_hot lay between +1.0 and +1.5 mV at SP - SN, so a held +0.99 mV
+  decided 0 (`signoff sim signoff/latch.toml latch_decide`, commit 5064a21). Since the
+  second stage the sampler sits at about 0.49 V behind 500 kOhm, and the bench's sources
+  were still the first stage's. Fix: the bench drives the sampler at 0.49 V through
+  500 kOhm with 15 fF, as the sampler's own bench does, and swaps its sources at 1.7 us,
+  away from the clock's edges. The latch then decides +-1 mV right at every corner, in
+  6.74, 11.33 and 5.16 ns at typical, slow_cold and fast_hot (`signoff run
+  signoff/latch.toml`, commit {COMMIT}).
 
 ## Layout
 
