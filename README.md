@@ -141,7 +141,7 @@ The latch's decide row missed at fast_hot in that run, because its bench still f
 sampler as the first stage would (0.43 V through 10 kOhm). Fed as the second stage feeds
 it (0.49 V through 500 kOhm), the latch decides +-1 mV right at every corner, in 6.74,
 11.33 and 5.16 ns at typical, slow_cold and fast_hot, and the row passes (`signoff run
-signoff/latch.toml` on {COMMIT} and in the clean-clone run of that commit). The macro's circuit fault (the sampling switches wired to
+signoff/latch.toml` on e73e205 and in the clean-clone run of that commit). The macro's circuit fault (the sampling switches wired to
 the comparator inputs) is caught by the kickback row, the latch's dummy gates by LVS, and
 the logic fault (the saturation test on the wrong bit) by the logic bench. The sampler's
 planted layout fault is no longer caught: behind the second stage its unmirrored stub

@@ -134,7 +134,7 @@ run that showed it is named where it matters.
   500 kOhm with 15 fF, as the sampler's own bench does, and swaps its sources at 1.7 us,
   away from the clock's edges. The latch then decides +-1 mV right at every corner, in
   6.74, 11.33 and 5.16 ns at typical, slow_cold and fast_hot (`signoff run
-  signoff/latch.toml`, commit {COMMIT}).
+  signoff/latch.toml`, commit e73e205).
 
 ## Layout
 
