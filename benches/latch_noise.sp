@@ -35,9 +35,11 @@ vdda vdda 0 {vdd}
 vpd pd 0 0
 vclk clk 0 pulse(0 {vdd} {first_edge} 0.3n 0.3n {clk_high - 0.3n} {period})
 
-* OUTP and OUTN about vcm, the level set early in each reset phase. The preamplifier's
-* output (250 kOhm on about 250 fF) takes about 60 ns to settle a new level, so a 10 kOhm
-* source stands in for it. While the switches are open the source does not load SP and SN.
+* OUTP and OUTN about vcm, the level set early in each reset phase. The second
+* preamplifier stage's output (500 kOhm on about 15 fF and the sampled nodes) takes longer
+* than the 11 ns reset phase to settle a new level, so a 10 kOhm source stands in for it.
+* While the switches are open the source does not load SP and SN. The input noise runs
+* give vcm as the sampled nodes' common mode in track.
 vlevel level 0 pwl(0 0 1 0)
 bsp outp_src 0 v = vcm + v(level)/2
 bsn outn_src 0 v = vcm - v(level)/2
