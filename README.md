@@ -81,7 +81,9 @@ ngspice lowers in the path of the RTL image, and two because the comparator phas
 lacked the second stage's netlist (mended in dc40d75). A later clean-clone run of 412f99f,
 which changes only the model bench's handling of its noise runs, its tests and the
 documents, gave the same figures in 13.2 minutes with 269 test items passed and none
-failed. "Ext" means the preamplifier's two stages, trim DAC,
+failed. The last clean-clone run, of 2737ed9 with the latch decide bench mended, gave the
+same macro figures in 13.7 minutes, 269 test items passed and none failed, and every drawn
+block's configuration SIGNOFF PASS but the sampler's, which is open on its listed fault. "Ext" means the preamplifier's two stages, trim DAC,
 sampler and latch were simulated from their extracted layouts (capacitance only). The
 detector, bias and level shifters are schematics everywhere. "Model" is the real-number
 model with the parameters that its bench fitted at that corner in the same run. Where a
@@ -141,7 +143,7 @@ The latch's decide row missed at fast_hot in that run, because its bench still f
 sampler as the first stage would (0.43 V through 10 kOhm). Fed as the second stage feeds
 it (0.49 V through 500 kOhm), the latch decides +-1 mV right at every corner, in 6.74,
 11.33 and 5.16 ns at typical, slow_cold and fast_hot, and the row passes (`signoff run
-signoff/latch.toml` on e73e205 and in the clean-clone run of that commit). The macro's circuit fault (the sampling switches wired to
+signoff/latch.toml` on e73e205 and in the clean-clone run of 2737ed9). The macro's circuit fault (the sampling switches wired to
 the comparator inputs) is caught by the kickback row, the latch's dummy gates by LVS, and
 the logic fault (the saturation test on the wrong bit) by the logic bench. The sampler's
 planted layout fault is no longer caught: behind the second stage its unmirrored stub
