@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Weak-inversion beta multiplier, K = 4, with start-up, power-down and VB} -900 -640 0 0 0.3 0.3 {}
-T {Cw* are wire estimates} -900 -600 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1100 -520 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -1100 -480 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1100 -440 0 0 {name=p3 lab=PD}
@@ -269,39 +268,3 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l82 lab=PD}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l84 lab=VSS}
 T {power-down switches 1/0.5, off-state leakage in the pA range at 70 C} -260 470 0 0 0.2 0.2 {}
-C {devices/capa.sym} -800 700 0 0 {name=Cw1 value=3f m=1}
-C {devices/lab_pin.sym} -800 670 0 0 {name=l85 lab=VBP}
-C {devices/lab_pin.sym} -800 730 0 0 {name=l86 lab=VSS}
-C {devices/capa.sym} -700 700 0 0 {name=Cw2 value=3f m=1}
-C {devices/lab_pin.sym} -700 670 0 0 {name=l87 lab=VBNC}
-C {devices/lab_pin.sym} -700 730 0 0 {name=l88 lab=VSS}
-C {devices/capa.sym} -600 700 0 0 {name=Cw3 value=1f m=1}
-C {devices/lab_pin.sym} -600 670 0 0 {name=l89 lab=NR}
-C {devices/lab_pin.sym} -600 730 0 0 {name=l90 lab=VSS}
-C {devices/capa.sym} -500 700 0 0 {name=Cw4 value=1f m=1}
-C {devices/lab_pin.sym} -500 670 0 0 {name=l91 lab=NR1}
-C {devices/lab_pin.sym} -500 730 0 0 {name=l92 lab=VSS}
-C {devices/capa.sym} -400 700 0 0 {name=Cw5 value=3f m=1}
-C {devices/lab_pin.sym} -400 670 0 0 {name=l93 lab=VBN}
-C {devices/lab_pin.sym} -400 730 0 0 {name=l94 lab=VSS}
-C {devices/capa.sym} -300 700 0 0 {name=Cw6 value=1f m=1}
-C {devices/lab_pin.sym} -300 670 0 0 {name=l95 lab=VB}
-C {devices/lab_pin.sym} -300 730 0 0 {name=l96 lab=VSS}
-C {devices/capa.sym} -200 700 0 0 {name=Cw7 value=1f m=1}
-C {devices/lab_pin.sym} -200 670 0 0 {name=l97 lab=NS}
-C {devices/lab_pin.sym} -200 730 0 0 {name=l98 lab=VSS}
-C {devices/capa.sym} -100 700 0 0 {name=Cw8 value=1f m=1}
-C {devices/lab_pin.sym} -100 670 0 0 {name=l99 lab=NS1}
-C {devices/lab_pin.sym} -100 730 0 0 {name=l100 lab=VSS}
-C {devices/capa.sym} 0 700 0 0 {name=Cw9 value=1f m=1}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l101 lab=NS2}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l102 lab=VSS}
-C {devices/capa.sym} 100 700 0 0 {name=Cw10 value=1f m=1}
-C {devices/lab_pin.sym} 100 670 0 0 {name=l103 lab=NS3}
-C {devices/lab_pin.sym} 100 730 0 0 {name=l104 lab=VSS}
-C {devices/capa.sym} 200 700 0 0 {name=Cw11 value=1f m=1}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l105 lab=XS}
-C {devices/lab_pin.sym} 200 730 0 0 {name=l106 lab=VSS}
-C {devices/capa.sym} 300 700 0 0 {name=Cw12 value=1f m=1}
-C {devices/lab_pin.sym} 300 670 0 0 {name=l107 lab=NST}
-C {devices/lab_pin.sym} 300 730 0 0 {name=l108 lab=VSS}
