@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Cross-coupled level shifter, no static path in either state} -360 -260 0 0 0.3 0.3 {}
-T {Cw* are wire estimates} -360 -220 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -500 -140 0 0 {name=p1 lab=A}
 C {devices/opin.sym} 760 -140 0 0 {name=p2 lab=Y}
 C {devices/opin.sym} 760 -100 0 0 {name=p3 lab=YB}
@@ -38,7 +37,7 @@ C {devices/lab_pin.sym} -280 30 0 1 {name=l5 lab=AB}
 C {devices/lab_pin.sym} -320 60 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} -280 90 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -280 60 0 1 {name=l8 lab=VSS}
-T {input inverter on VDDI, L 0.5 for low leakage} -440 140 0 0 0.2 0.2 {}
+T {input inverter on VDDI, L 0.5 for low leakage, PMOS twice as wide for even edges} -440 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -60 -100 0 0 {name=MP1 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,13 +144,4 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l37 lab=YB}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l38 lab=X}
 C {devices/lab_pin.sym} 620 90 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l40 lab=VSS}
-T {output inverters on VDDO, L 0.5 for low leakage} 360 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} -200 300 0 0 {name=Cw1 value=1f m=1}
-C {devices/lab_pin.sym} -200 270 0 0 {name=l41 lab=AB}
-C {devices/lab_pin.sym} -200 330 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} -100 300 0 0 {name=Cw2 value=1f m=1}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l43 lab=XB}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l44 lab=VSS}
-C {devices/capa.sym} 0 300 0 0 {name=Cw3 value=1f m=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l45 lab=X}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l46 lab=VSS}
+T {output inverters on VDDO, L 0.5 for low leakage, PMOS twice as wide for even edges} 360 140 0 0 0.2 0.2 {}
