@@ -2,8 +2,8 @@
 # Bench measurements against stand-in circuits with known answers
 #
 # Each case (tests/cases/measure_*.spice for the macro's benches, blocks_*.sp,
-# dac_weights_*.spice, preamp_gain_*.spice and gain_stage_gain_*.spice for the drawn blocks' own
-# benches) names
+# dac_weights_*.spice, preamp_gain_*.spice, gain_stage_gain_*.spice and
+# envelope_detector_envelope_*.spice for the drawn blocks' own benches) names
 # its bench and the figures it must give
 # ("* expect: NAME = VALUE TOLERANCE"), or "* expect: missing NAME" for a figure that a
 # broken input must not produce. The bench deck is run as it is, with its own circuit includes
@@ -21,7 +21,7 @@ misses=$(grep -v '^#' tests/known_misses 2>/dev/null | awk '{print $1}')
 
 for case in tests/cases/measure_*.spice tests/cases/blocks_*.sp tests/cases/dac_weights_*.spice \
     tests/cases/preamp_gain_*.spice tests/cases/gain_stage_gain_*.spice tests/cases/model_detector_*.spice \
-    tests/cases/model_preamp_*.spice; do
+    tests/cases/model_preamp_*.spice tests/cases/envelope_detector_envelope_*.spice; do
   name=$(basename "${case%.*}")
   bench=$(sed -n 's/^\* bench: *//p' "$case")
   if [ -z "$bench" ] || [ ! -f "benches/$bench.sp" ]; then

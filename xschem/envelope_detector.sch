@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Self-mixing source follower and its replica} -360 -520 0 0 0.3 0.3 {}
-T {Cw* are wire estimates} -360 -480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -400 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -500 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -500 -320 0 0 {name=p3 lab=RF_IN}
@@ -102,21 +101,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 80 0 0 {name=CFN model=cap_mim_m3_1 W=22.2
 C {devices/lab_pin.sym} 800 50 0 0 {name=l35 lab=INN}
 C {devices/lab_pin.sym} 800 110 0 0 {name=l36 lab=VSS}
 T {replica, device for device} 660 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} -200 300 0 0 {name=Cw1 value=1f m=1}
-C {devices/lab_pin.sym} -200 270 0 0 {name=l37 lab=GP}
-C {devices/lab_pin.sym} -200 330 0 0 {name=l38 lab=VSS}
-C {devices/capa.sym} -100 300 0 0 {name=Cw2 value=1f m=1}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l39 lab=RP}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l40 lab=VSS}
-C {devices/capa.sym} 0 300 0 0 {name=Cw3 value=3f m=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l41 lab=INP}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} 100 300 0 0 {name=Cw4 value=1f m=1}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l43 lab=GN}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l44 lab=VSS}
-C {devices/capa.sym} 200 300 0 0 {name=Cw5 value=1f m=1}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l45 lab=RN}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l46 lab=VSS}
-C {devices/capa.sym} 300 300 0 0 {name=Cw6 value=3f m=1}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l47 lab=INN}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l48 lab=VSS}
