@@ -26,7 +26,7 @@ rthr0 thr0 0 1k
 * idle L match
 rsrc 0 match 50
 lmatch match rf_in 92n
-cmatch rf_in 0 325f
+cmatch rf_in 0 297f
 
 xdut rf_in clk pd trim0 trim1 trim2 trim3 trim4 trim5 search dout vdda vccd 0 tavwake_slicer
 xlogic clk pd dout thr0 thr1 trim0 trim1 trim2 trim3 trim4 trim5 search ready vccd 0 trim_search_gl

@@ -29,7 +29,7 @@ venv env 0 pwl(0 0 {tpulse} 0 {tpulse+1n} 1 {tpulse+tlen} 1 {tpulse+tlen+1n} 0)
 brf emf_node 0 v = {emf}*v(env)*sin(2*3.14159265358979*868e6*time)
 rsrc emf_node match 50
 lmatch match rf_in 92n
-cmatch rf_in 0 325f
+cmatch rf_in 0 297f
 
 .control
 set num_threads=1

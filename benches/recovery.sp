@@ -51,8 +51,8 @@ venv env 0 pwl(0 0 {tpulse} 0 {tpulse+1n} {emf} {tpulse+tlen} {emf} {tpulse+tlen
 brf emf_node 0 v = v(env)*sin(2*3.14159265358979*868e6*time)
 rsrc emf_node match 50
 lmatch match rf_in 92n
-* 363 fF for 868 MHz, less the macro's own input of about 38 fF
-cmatch rf_in 0 325f
+* 363 fF for 868 MHz, less the drawn macro's own input of 66 fF at typical
+cmatch rf_in 0 297f
 
 * device under test
 xdut rf_in clk pd trim0 trim1 trim2 trim3 trim4 trim5 search dout vdda vccd 0 tavwake_slicer

@@ -35,7 +35,7 @@ Cpreamp_p inp 0 1p
 Cpreamp_n inn 0 1p
 Rsource rfsource 0 50
 Lmatch rfsource rfin 92n
-Cmatch rfin 0 325f
+Cmatch rfin 0 297f
 
 * Gear integration, because trapezoidal ringing shows up in the sensed currents
 .option method=gear

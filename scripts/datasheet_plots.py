@@ -17,7 +17,7 @@ KICKBACK_LEVELS_MV = (1, 3, 10, 30, 100, 300)
 KICKBACK_LIMIT_MV = 1.0
 OFFSET_LIMIT_MV = 1.0
 TRIM_BITS = 6
-LAYOUT_BLOCKS = ("preamp", "gain_stage", "trim_dac", "sampler", "latch", "bias", "level_shifter")
+LAYOUT_BLOCKS = ("preamp", "gain_stage", "trim_dac", "sampler", "latch", "envelope_detector", "bias", "level_shifter")
 MODEL_SWEEP_HEADER = ["dbm", "bits", "errors"]
 LOWEST_PROMISED_DBM = -40
 

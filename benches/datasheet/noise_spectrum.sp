@@ -31,7 +31,7 @@ xls_search lo search searchb vccd vdda 0 level_shifter
 xbias vdda 0 pd_a pdb_a vbp vbn vb bias
 rant ant 0 50
 lmatch ant rf_in 92n
-cmatch rf_in 0 325f
+cmatch rf_in 0 297f
 xdet vdda 0 rf_in vb vbn detp detn envelope_detector
 vtp inp detp dc 0 ac 0.5
 vtn inn detn dc 0 ac -0.5

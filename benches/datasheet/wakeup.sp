@@ -29,7 +29,7 @@ rthr0 thr0 0 1k
 * idle input: 50 Ohm source with no carrier and the L match of Q 10
 rsrc match 0 50
 lmatch match rf_in 92n
-cmatch rf_in 0 325f
+cmatch rf_in 0 297f
 
 * device under test
 xdut rf_in clk pd trim0 trim1 trim2 trim3 trim4 trim5 search dout vdda vccd 0 tavwake_slicer

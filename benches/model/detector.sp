@@ -5,7 +5,7 @@ Vcarrier emf 0 sin(0 {amp} 868meg {ton})
 Vcancel emfgated emf sin(0 {-amp} 868meg {ton + tpulse})
 Rsource emfgated series 50
 Lmatch series rfin 92n
-Cmatch rfin 0 325f
+Cmatch rfin 0 297f
 
 Vdda vdda 0 {vdd}
 Vpd pd 0 0

@@ -51,7 +51,7 @@ runs the offset search after each power-down.
 | Temperature | 0 | 70 | C |
 | CLK frequency | | 1 | MHz |
 | Available RF power at the match input, for data | -40 | -20 | dBm |
-| Matching network | lossless L match of Q 10 (92 nH series, 325 fF shunt with the macro's 38 fF input) | | |
+| Matching network | lossless L match of Q 10 (92 nH series, 297 fF shunt with the macro's 66 fF input) | | |
 
 ## Absolute maximum ratings
 
