@@ -7,6 +7,7 @@ import re
 import signal
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,7 +151,7 @@ class Runner:
         self.netlist = netlist
         self.count = 0
 
-    def spice(self, tag, body, params, required):
+    def deck(self, tag, body, params):
         self.count += 1
         deck = self.folder / f"{self.count:02d}_{tag}.sp"
         lines = [f"* model bench run {tag}",
@@ -161,6 +162,9 @@ class Runner:
             lines.append(".csparam " + " ".join(f"{k}={{{k}}}" for k in params))
         lines += [f".include {body}", ".end", ""]
         deck.write_text("\n".join(lines))
+        return deck
+
+    def run(self, deck, required):
         try:
             # Low priority, because in a sign-off run the long transistor benches beside
             # this one decide the wall time.
@@ -174,14 +178,26 @@ class Runner:
             raise BenchError(f"{deck.name}: ngspice exited {result.returncode}")
         return parse_figures(log, required)
 
+    def spice(self, tag, body, params, required):
+        return self.run(self.deck(tag, body, params), required)
+
+    def detectors(self, levels):
+        """The detector at several levels side by side, one ngspice run each."""
+        params = [{"amp": f"{emf_of_dbm(dbm):.6e}", "ton": f"{TON_US}u", "tpulse": f"{PULSE_US}u",
+                   "tstop": f"{TON_US + PULSE_US + TAIL_US}u"} for dbm in levels]
+        decks = [self.deck(f"detector_{-dbm:.3f}dbm", DETECTOR_DECK, values)
+                 for dbm, values in zip(levels, params)]
+        required = ["step_mv", "rfin_mv", "rise_us", "fall_us"]
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            pending = [pool.submit(self.run, deck, required) for deck in decks]
+            results = [job.result() for job in pending]
+        for dbm, figures in zip(levels, results):
+            print(f"# transistors at {dbm:.3f} dBm: step {figures['step_mv']:.4f} mV, "
+                  f"RF_IN {figures['rfin_mv']:.2f} mV", flush=True)
+        return results
+
     def detector(self, dbm):
-        params = {"amp": f"{emf_of_dbm(dbm):.6e}", "ton": f"{TON_US}u", "tpulse": f"{PULSE_US}u",
-                  "tstop": f"{TON_US + PULSE_US + TAIL_US}u"}
-        figures = self.spice(f"detector_{-dbm:.3f}dbm", DETECTOR_DECK, params,
-                             ["step_mv", "rfin_mv", "rise_us", "fall_us"])
-        print(f"# transistors at {dbm:.3f} dBm: step {figures['step_mv']:.4f} mV, "
-              f"RF_IN {figures['rfin_mv']:.2f} mV", flush=True)
-        return figures
+        return self.detectors([dbm])[0]
 
     def icarus(self, tag, top, plusargs, required):
         image = self.folder / f"{tag}.vvp"
@@ -255,7 +271,7 @@ def main():
     noise_run = NoiseRun(folder)
     try:
         # detector law at the fit levels, with the noise runs beside them
-        runs = {dbm: runner.detector(dbm) for dbm in FIT_LEVELS_DBM}
+        runs = dict(zip(FIT_LEVELS_DBM, runner.detectors(FIT_LEVELS_DBM)))
         emfs = [emf_of_dbm(dbm) for dbm in FIT_LEVELS_DBM]
         match_gain = sum(runs[dbm]["rfin_mv"] * 1e-3 / emf for dbm, emf in zip(FIT_LEVELS_DBM, emfs)) / len(emfs)
         amplitudes = [match_gain * emf for emf in emfs]
@@ -299,13 +315,12 @@ def main():
 
         # the transistors' level, by bisection from a bracket around the model's
         low, high = model_dbm - BRACKET_DB, model_dbm + BRACKET_DB
-        low_mv = runner.detector(low)["step_mv"]
+        low_mv, high_mv = (figures["step_mv"] for figures in runner.detectors([low, high]))
         for _ in range(WIDEN_STEPS):
             if low_mv < 1.0:
                 break
             low -= 2.0
             low_mv = runner.detector(low)["step_mv"]
-        high_mv = runner.detector(high)["step_mv"]
         for _ in range(WIDEN_STEPS):
             if high_mv >= 1.0:
                 break

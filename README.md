@@ -284,24 +284,38 @@ strong pulse raised: `scripts/outside_ci.sh recovery typical prf_strong_dbm=-10`
 
 ## Layout
 
-The preamplifier's two stages, trim DAC, sampler and latch are drawn by one short Magic
-Tcl script each in `layout/`, and `make layout` writes their GDS into `build/layout/`. In
-each preamplifier stage the input pair is in common centroid with dummies and the loads
-are interdigitated. The DAC's units form one common-centroid array inside a dummy ring, and
-each unit and each dummy is one W=1.5, L=12 device (122 extracted transistors). The
-sampling switches and their dummies are mirrored about the sampler's axis with the
-equaliser on it, and the latch's pairs are mirrored with dummies. Each block has its own
-configuration of kind analog (`signoff/NAME.toml`) with DRC, LVS, extraction and one row
-on the block alone, and the macro's configuration simulates the five extracted netlists
-(capacitance only). `make datasheet` draws the pictures below from the GDS with KLayout.
+Every analog block is drawn by one short Magic Tcl script in `layout/`, and `make layout`
+writes their GDS into `build/layout/`. In each preamplifier stage the input pair is in
+common centroid with dummies and the loads are interdigitated. The DAC's units form one
+common-centroid array inside a dummy ring, and each unit and each dummy is one W=1.5,
+L=12 device (122 extracted transistors). The sampling switches and their dummies are
+mirrored about the sampler's axis with the equaliser on it, and the latch's pairs are
+mirrored with dummies. The detector and its replica share one thick-oxide row in common
+centroid with dummies, their coupling and filter capacitors are four equal MIM cells placed
+as mirror images, the gate bias resistors are interdigitated bars, and RF_IN leaves the
+coupling capacitor by a 3 um track on the side away from INP and INN. In the bias the
+K = 4 device's sixteen fingers are interdigitated with the unit device's four about one
+centroid, and the PMOS mirror row keeps its outputs centred on the reference. The level
+shifter's cross-coupled pairs and output inverters are mirror images. Each block has its
+own configuration of kind analog (`signoff/NAME.toml`) with DRC, LVS, extraction and one
+row on the block alone, and the macro's configuration simulates all eight extracted
+netlists (capacitance only). The pictures below are drawn from the GDS with KLayout by
+`python3 scripts/datasheet_plots.py --only layouts`, which `make datasheet` also runs.
 
 | Block | Row on the block alone | Picture |
 |---|---|---|
+| envelope_detector | envelope at -40 dBm through the match tuned to the block, at least 4 mV | `doc/plots/layout_envelope_detector.png` |
+| bias | PD released to the VBP unit current within 1%, at most 10 us | `doc/plots/layout_bias.png` |
 | preamp | differential gain, at least 6 | `doc/plots/layout_preamp.png` |
 | gain_stage | differential gain, at least 6 | `doc/plots/layout_gain_stage.png` |
 | trim_dac | each bit within 0.1 LSB of its binary weight | `doc/plots/layout_trim_dac.png` |
 | sampler | error added to 8 mV when the switches open, within 0.8 mV | `doc/plots/layout_sampler.png` |
 | latch | LCLK to DECIDED at 1 mV, at most 20 ns | `doc/plots/layout_latch.png` |
+| level_shifter | static leakage in either state and crossing direction, at most 1 nA | `doc/plots/layout_level_shifter.png` |
+
+The planted layout faults are an end dummy of the latch's input pair strapped to the wrong
+net and one island of the bias's K = 4 device drawn as unit-device fingers. LVS catches
+both.
 
 ## Layout of the repository
 
@@ -309,7 +323,7 @@ on the block alone, and the macro's configuration simulates the five extracted n
 |---|---|
 | `xschem/` | leaf cells (bias, envelope_detector, preamp, gain_stage, trim_dac, sampler, latch, level_shifter) |
 | `spice/` | hand-written levels above them (comparator, crossings, tavwake_slicer) |
-| `layout/` | Magic Tcl scripts of the drawn blocks (preamp, gain_stage, trim_dac, sampler, latch) |
+| `layout/` | Magic Tcl scripts of the drawn blocks, one for each leaf cell |
 | `rtl/` | trim_search in SystemVerilog and its build |
 | `model/` | the real-number model of the macro and its generated parameter files |
 | `flow/` | OpenROAD flow set-up of trim_search: configuration, constraints, per-corner timing script and leakage deck |

@@ -197,16 +197,19 @@ and a worst hold slack of 0.081 ns over the ss_n40C_1v60 and ff_n40C_1v95 corner
 
 ## Layout
 
-The preamplifier's two stages, trim DAC, sampler and latch are drawn. Each has zero DRC
-errors and an LVS match, and the macro is signed off on their extracted netlists.
+Every analog block is drawn. Each has zero DRC errors and an LVS match, and the macro is
+signed off on their extracted netlists (capacitance only).
 
 | Block | Size | Picture |
 |---|---|---|
+| envelope_detector | 74.25 x 90.05 um | ![envelope_detector](plots/layout_envelope_detector.png) |
+| bias | 112.85 x 65.85 um | ![bias](plots/layout_bias.png) |
 | preamp | 85.05 x 92.00 um | ![preamp](plots/layout_preamp.png) |
 | gain_stage | 33.05 x 151.50 um | ![gain_stage](plots/layout_gain_stage.png) |
 | trim_dac | 89.33 x 52.35 um | ![trim_dac](plots/layout_trim_dac.png) |
 | sampler | 23.22 x 18.33 um | ![sampler](plots/layout_sampler.png) |
 | latch | 25.74 x 22.75 um | ![latch](plots/layout_latch.png) |
+| level_shifter (eleven placed) | 9.75 x 5.97 um | ![level_shifter](plots/layout_level_shifter.png) |
 
 ## Limits of the design
 
@@ -218,6 +221,8 @@ errors and an LVS match, and the macro is signed off on their extracted netlists
   noiseless search can end one code off next to a large code step. The calibrated offset
   still meets the limit.
 - Calibration runs only after a power-down, with the RF input idle.
-- Only the five comparator blocks are drawn. The detector, bias and level shifters are
-  schematics in every simulation, with estimated wire loads.
+- The blocks are drawn but not yet placed together. The wires between them are still
+  estimates in every simulation (2 to 10 fF on each line between blocks).
+- The match must be tuned to the macro's 66 fF input. Tuned to the schematic's input
+  instead, -40 dBm gives about 35% less envelope.
 - The flow times trim_search at 1.6 V and 1.95 V, both outside the supply range.

@@ -136,6 +136,20 @@ run that showed it is named where it matters.
   6.74, 11.33 and 5.16 ns at typical, slow_cold and fast_hot (`signoff run
   signoff/latch.toml`, commit e73e205).
 
+- **The benches' match was tuned to a 38 fF input, and the drawn detector has 66 fF.**
+  The coupling MIM's bottom plate and the wiring on GP and GN add about 18 fF to what the
+  schematic showed (48 fF by an AC run at 868 MHz; the first estimate was 38 fF). With the
+  old 325 fF shunt the drawn detector gave 5.6, 6.1 and 4.7 mV at -40 dBm at typical,
+  slow_cold and fast_hot, against 8.7, 9.7 and 7.3 mV with the match tuned to it. Fix: every
+  bench's shunt is 297 fF, 363 fF less the drawn input at typical (`signoff run
+  signoff/envelope_detector.toml`, whose bench trims its own shunt from an AC run).
+- **-40 dBm gives about 9 mV of envelope, not the 15 mV first estimated.** The first
+  estimate took the follower in deep weak inversion with n = 1.4. The drawn detector gives
+  8.7, 9.7 and 7.3 mV at typical, slow_cold and fast_hot through a tuned match, so a
+  -40 dBm pulse clears the 1 mV threshold about eight times, not ten. The cause was not
+  studied further. The detector's own row asks for 4 mV, twice what a 1 mV threshold and
+  1 mV of residual offset need, and the receive row still decides every -40 dBm pulse.
+
 ## Layout
 
 - **A layout script painted over an old layout.** Magic's `load NAME -force` read the
@@ -146,6 +160,18 @@ run that showed it is named where it matters.
   strip runs under every column's VSS strip (the column pitch went from 13.4 to 14.4 um).
   The preamplifier's 44 um tail row broke LU.3 the same way and now has a tap strip along
   it.
+
+- **Latch-up and enclosure errors in the first bias.** Its long rows had taps only at
+  their ends, so their middles were over 15 um from one (59 LU.2 and 9 LU.3 errors in
+  Magic's full rules). The gate pickups had only 0.03 um of metal1 beyond the contact
+  (440 met1.5) and the resistor heads could not enclose a via (16 via.5a). Fix: an li tap
+  strip under each long row joined to the end taps, and 0.06 um of enclosure with a
+  metal1 pad at each via.
+- **Metal1 beside a drain strip in the first level shifter.** Each drain strip met its
+  vertical through a piece in the middle of the strip, so below it the vertical ran
+  0.075 um from the strip (18 met1.2 errors, flagged on the same net too). Fix: each
+  drain leaves at the strip's end on the channel side, and the verticals are as wide as
+  their via pads.
 
 ## Benches and measurements
 
@@ -272,6 +298,18 @@ run that showed it is named where it matters.
   widens from 0.93 mV next to zero to 2.5 mV at the ends.
 - `compose` read the values "-12m -8.5m" as their difference, so a written list of
   negative levels came out one short. The latch noise grid is computed instead.
+
+- The level shifter's stand-in delays read 6 ps short. The stand-in's output step was
+  10 mV wide with a 20 ps step limit, so one time step jumped across it and `.meas` put
+  the crossing halfway. The measurement now limits the step to 5 ps and the stand-in's
+  step is 0.4 V wide.
+- The detector's envelope depends on the time step. With trtol 0.3 and the default reltol
+  it read 9% high (9.22 against 8.46 mV at typical, schematic), and Gear without a step
+  limit read 25% low. Gear at 10 ps and the trapezoidal rule at 4 ps, with reltol 1e-4,
+  agree within 0.1%, and the detector's own bench uses the first. The macro's benches and
+  the model's detector runs keep trtol 0.3, so their envelope can read high by as much.
+  The model is fitted from the same runs that it is compared with, so the error does not
+  enter model_agreement; it has not been measured in the receive bench.
 
 ## Planted faults
 
