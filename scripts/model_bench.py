@@ -144,6 +144,41 @@ def interpolate_level(low_dbm, low_mv, high_dbm, high_mv, target_mv=1.0):
     return low_dbm + (high_dbm - low_dbm) * (target_db - low_db) / (high_db - low_db)
 
 
+def find_level(steps_mv, model_dbm):
+    """The level of a 1 mV step and the width of its last bracket. steps_mv runs the detector
+    at a list of levels side by side and returns their steps. The bracket's ends and its
+    middle run together, and the middle is the first halving."""
+    low, middle, high = model_dbm - BRACKET_DB, model_dbm, model_dbm + BRACKET_DB
+    low_mv, middle_mv, high_mv = steps_mv([low, middle, high])
+    halvings = HALVINGS
+    if low_mv < 1.0 <= high_mv and halvings > 0:
+        if middle_mv < 1.0:
+            low, low_mv = middle, middle_mv
+        else:
+            high, high_mv = middle, middle_mv
+        halvings -= 1
+    for _ in range(WIDEN_STEPS):
+        if low_mv < 1.0:
+            break
+        low -= 2.0
+        low_mv = steps_mv([low])[0]
+    for _ in range(WIDEN_STEPS):
+        if high_mv >= 1.0:
+            break
+        high += 2.0
+        high_mv = steps_mv([high])[0]
+    if not low_mv < 1.0 <= high_mv:
+        raise BenchError(f"no 1 mV step between {low:.2f} and {high:.2f} dBm")
+    for _ in range(halvings):
+        middle = (low + high) / 2.0
+        middle_mv = steps_mv([middle])[0]
+        if middle_mv < 1.0:
+            low, low_mv = middle, middle_mv
+        else:
+            high, high_mv = middle, middle_mv
+    return interpolate_level(low, low_mv, high, high_mv), high - low
+
+
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder = folder
@@ -314,26 +349,8 @@ def main():
         model_dbm = model["rf_1mv_dbm"]
 
         # the transistors' level, by bisection from a bracket around the model's
-        low, high = model_dbm - BRACKET_DB, model_dbm + BRACKET_DB
-        low_mv, high_mv = (figures["step_mv"] for figures in runner.detectors([low, high]))
-        for _ in range(WIDEN_STEPS):
-            if low_mv < 1.0:
-                break
-            low -= 2.0
-            low_mv = runner.detector(low)["step_mv"]
-        for _ in range(WIDEN_STEPS):
-            if high_mv >= 1.0:
-                break
-            high += 2.0
-            high_mv = runner.detector(high)["step_mv"]
-        for _ in range(HALVINGS):
-            middle = (low + high) / 2.0
-            middle_mv = runner.detector(middle)["step_mv"]
-            if middle_mv < 1.0:
-                low, low_mv = middle, middle_mv
-            else:
-                high, high_mv = middle, middle_mv
-        transistor_dbm = interpolate_level(low, low_mv, high, high_mv)
+        transistor_dbm, bracket_db = find_level(
+            lambda levels: [figures["step_mv"] for figures in runner.detectors(levels)], model_dbm)
         nearest_fit_db = min(abs(transistor_dbm - dbm) for dbm in FIT_LEVELS_DBM)
         if nearest_fit_db < 2.0:
             raise BenchError(f"the compared level {transistor_dbm:.2f} dBm lies within 2 dB of a fit level")
@@ -359,7 +376,7 @@ def main():
     print(f"rfin_40dbm_mv = {model['rfin_40dbm_mv']:.3f}")
     print(f"rf_1mv_model_dbm = {model_dbm:.4f}")
     print(f"rf_1mv_transistor_dbm = {transistor_dbm:.4f}")
-    print(f"rf_1mv_bracket_db = {high - low:.4f}")
+    print(f"rf_1mv_bracket_db = {bracket_db:.4f}")
     print(f"rf_1mv_error_db = {model_dbm - transistor_dbm:.4f}")
     print(f"pattern_errors = {pattern['pattern_errors']:.0f}")
     print(f"pattern_decision_errors = {pattern['pattern_decision_errors']:.0f}")

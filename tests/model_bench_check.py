@@ -75,6 +75,33 @@ result(raises(bench.interpolate_level, -50.0, square(-50.0), -52.0, square(-52.0
 result(raises(bench.interpolate_level, -56.0, square(-56.0), -53.0, square(-53.0)),
        "interpolation: no bracket fails")
 
+# Bisection of the transistors' level on a square law with its 1 mV step at -51 dBm
+calls = []
+
+
+def square_runs(levels):
+    calls.append(list(levels))
+    return [square(dbm) for dbm in levels]
+
+
+level, bracket = bench.find_level(square_runs, -51.2)
+result(abs(level + 51.0) < 1e-9 and bracket == 0.5 and len(calls) == 1 and len(calls[0]) == 3,
+       f"bisection: {level:.4f} dBm for -51 from -51.2, {len(calls)} round, bracket {bracket} dB")
+calls.clear()
+level, bracket = bench.find_level(square_runs, -50.7)
+result(abs(level + 51.0) < 1e-9 and bracket == 0.5 and len(calls) == 1,
+       f"bisection: {level:.4f} dBm for -51 from -50.7, bracket {bracket} dB")
+calls.clear()
+level, bracket = bench.find_level(square_runs, -54.0)
+result(abs(level + 51.0) < 1e-9 and calls[1:] == [[-51.5], [-49.5], [-52.0]],
+       f"bisection: {level:.4f} dBm for -51 from -54, the bracket widened upwards ({calls})")
+calls.clear()
+level, bracket = bench.find_level(square_runs, -48.0)
+result(abs(level + 51.0) < 1e-9 and calls[1:] == [[-50.5], [-52.5], [-50.0]],
+       f"bisection: {level:.4f} dBm for -51 from -48, the bracket widened downwards ({calls})")
+result(raises(bench.find_level, lambda levels: [0.5 for _ in levels], -51.0),
+       "bisection: a detector that never reaches 1 mV fails")
+
 # Fall slew from a known fall
 measured = bench.fall_time(30.0, 0.05, 150.0)
 slew = bench.fit_slew(30.0, measured, 150.0)
