@@ -201,9 +201,9 @@ class Runner:
 
     def run(self, deck, required):
         try:
-            # Low priority, because in a sign-off run the long transistor benches beside
-            # this one decide the wall time.
-            result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", str(deck)], cwd=self.folder,
+            # Normal priority, because with every block extracted this bench starts late in a
+            # sign-off run and its detector runs decide the wall time.
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder,
                                     capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{deck.name}: ngspice ran past {SPICE_TIMEOUT_S} s")

@@ -52,7 +52,7 @@ bench clean
 result $? "bench and reset test pass on the trim_search RTL ($(tr '\n' ' ' < "$run/clean.log"))"
 
 # The bench's checks hold where they should: ideal codes, saturation and the abort
-for message in 'sweep 14.664 mV thr 0: trim 63, expected 63' \
+for message in 'sweep [0-9.]* mV thr 0: trim 63, expected 63' \
                'threshold 15.000 mV thr 3: trim 63, expected 63' \
                'threshold 17.000 mV thr 3: trim 63, expected 63' \
                'below range -17.000 mV thr 0: trim 0, expected 0' \

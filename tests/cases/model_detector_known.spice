@@ -13,7 +13,7 @@ vb VB VSS 0.9
 .ends
 .subckt envelope_detector VDDA VSS RF_IN VB VBN INP INN
 rload RF_IN VSS 5.08k
-cload RF_IN VSS 38f
+cload RF_IN VSS 66f
 bp INP VSS v = '0.3 + 2m*(time < 0.5u ? 0 : (time < 3u ? 1 - exp(-(time - 0.5u)/0.1u) : exp(-(time - 3u)/0.2u)))'
 vn INN VSS 0.3
 .ends
