@@ -297,3 +297,22 @@ now. Where the cover is not built yet, the item is on the pending list in
        or three recorded attempts show it out of reach. The whole-noise rows stood on the
        list until the second stage met them.
      - The own rows input_noise and input_noise_extremes in every sign-off run.
+   * - 27
+     - The benches' match was tuned to a 38 fF macro input. Drawn, the detector presents
+       66 fF at 868 MHz, mostly the coupling capacitor's bottom plate and the wiring on its
+       gate side, so the Q 10 match sat off resonance and -40 dBm gave about 35% less
+       envelope.
+     - moderate
+     - Every bench's shunt is 297 fF, 363 fF less the drawn input at typical.
+     - The detector's own bench, which measures the block's input by an AC run, prints it
+       (65 to 66 fF over the corners) and tunes its own shunt. No row holds the macro's
+       297 fF to that figure.
+   * - 28
+     - Drawn, the detector and the bias simulate every finger as its own device, about
+       280 instances where the schematics had a dozen multiplied ones. Each detector run of
+       the model bench took ten times as long, and the bench, which signoff starts late,
+       took CI to 32 minutes.
+     - moderate
+     - The model bench runs its three fit levels side by side, then the bracket's ends and
+       middle side by side, at normal priority. Nothing that it measures was shortened.
+     - The CI run's wall time in the README's results.

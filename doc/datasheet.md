@@ -66,9 +66,9 @@ After a -10 dBm carrier the macro decides correctly again 2 to 4 us after the ca
 
 The corners are typical (tt, both supplies 1.8 V, 27 C), slow_cold (ss, VDDA 1.7 V, VCCD
 1.9 V, 0 C, high R and C) and fast_hot (ff, VDDA 1.9 V, VCCD 1.7 V, 70 C, low R and C).
-"Ext" is the preamplifier's two stages, trim DAC, sampler and latch simulated from their
-extracted layouts (capacitance only), with the detector, bias and level shifters as
-schematics.
+"Ext" means every analog block (detector, bias, both preamplifier stages, trim DAC,
+sampler, latch and the level shifters) simulated from its extracted layout (capacitance
+only).
 "Model" is the real-number model with the parameters that its bench fitted at that
 corner. Unless a row says otherwise, the figures come from the CI run named in the
 README's results section.
@@ -78,26 +78,26 @@ README's results section.
 | Carrier detected | -40 dBm, 3 us pulse | 0 errors | 0 | 0 | 0 | ext |
 | Wake-up, power-down to calibrated first bit | | 50 us max | 29.3 us | 29.3 us | 29.3 us | ext |
 | Decision after a 300 mV step | 1 mV of opposite sign 2 us later, 100 kOhm source | 0 errors | 0 | 0 | 0 | ext |
-| Peak kickback at the 100 kOhm source | | 1.0 mV max | 0.020 mV | 0.012 mV | 0.101 mV | ext |
-| Offset after calibration | mean and 3 sigma of 30 mismatch samples | within +-1.0 mV | -0.44 to +0.44 mV | | | ext |
-| Offset before trim | mean and 3 sigma | | -7.1 to +6.3 mV | | | ext |
+| Peak kickback at the 100 kOhm source | | 1.0 mV max | 0.021 mV | 0.012 mV | 0.102 mV | ext |
+| Offset after calibration | mean and 3 sigma of 30 mismatch samples | within +-1.0 mV | -0.43 to +0.42 mV | | | ext |
+| Offset before trim | mean and 3 sigma | | -8.5 to +6.9 mV | | | ext |
 | Trim step and range at the input | | | 0.47 mV, +-14.8 mV | | | ext |
-| Input-referred noise | estimate from .noise, comparator in track | 0.15 mV rms (stretch) | 0.098 mV rms | | | ext |
-| Whole input-referred noise | .noise in track and the latch's S-curve, root sum of squares | 0.15 mV rms at typical, 0.20 mV at the others (own) | 0.114 mV rms | 0.097 mV rms | 0.120 mV rms | ext |
+| Input-referred noise | estimate from .noise, comparator in track | 0.15 mV rms (stretch) | 0.097 mV rms | | | ext |
+| Whole input-referred noise | .noise in track and the latch's S-curve, root sum of squares | 0.15 mV rms at typical, 0.20 mV at the others (own) | 0.113 mV rms | 0.096 mV rms | 0.119 mV rms | ext |
 | Offset after calibration with that noise | worse of mean +- 3 sigma, 500 wake-ups of the model | within +-1.0 mV (own) | -0.54 mV | -0.49 mV | -0.56 mV | model |
-| Analog supply current, power-down | VCCD 1.7 and 1.9 V | 100 nA max | 0.23 nA | 0.20 nA | 0.47 nA | ext |
+| Analog supply current, power-down | VCCD 1.7 and 1.9 V | 100 nA max | 0.27 nA | 0.23 nA | 0.51 nA | ext |
 | Logic leakage, power-down | VCCD 1.7 to 1.9 V, logic held in reset | | 0.93 to 1.38 nA | 0.90 to 1.33 nA | 3.12 to 4.17 nA | synthesised netlist |
-| Active current, both supplies | calibrated and receiving | 20 uA max | 11.56 uA | | | ext |
-| Bias start-up | within 5% of final current | 10 us max | 1.33 us | 1.41 us | 1.19 us | ext |
-| RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.00 dB | +0.06 dB | -0.02 dB | model |
-| RF level for a 1 mV envelope step, transistors | | | -50.4 dBm | -50.9 dBm | -49.7 dBm | schematic detector, ext preamplifier |
-| RF_IN amplitude at -40 dBm | | | 59.1 mV | 58.5 mV | 59.6 mV | schematic detector, ext preamplifier |
+| Active current, both supplies | calibrated and receiving | 20 uA max | 11.57 uA | | | ext |
+| Bias start-up | within 5% of final current | 10 us max | 1.47 us | 1.62 us | 1.34 us | ext |
+| RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.06 dB | +0.11 dB | -0.05 dB | model |
+| RF level for a 1 mV envelope step, transistors | | | -50.6 dBm | -51.2 dBm | -49.7 dBm | ext |
+| RF_IN amplitude at -40 dBm | | | 60.8 mV | 60.7 mV | 60.9 mV | ext |
 | 8-bit pattern at -45 dBm | slow_cold parameters at 0 C | 0 errors (stretch) | | 0 | | model |
 
 ## Power-down and wake-up
 
 PD high stops every current path of the analog blocks, holds DOUT low and resets
-trim_search. When PD falls, the bias is within 5% of its final current in about 1.4 us,
+trim_search. When PD falls, the bias is within 5% of its final current in 1.3 to 1.6 us,
 and the logic waits for two clocks of its reset synchroniser and 20 settling clocks
 before it starts the search. The search takes one idle-input decision a clock, MSB
 first, with SEARCH high, which moves the trip point down by half a step. It then drops
@@ -148,7 +148,7 @@ whole input-referred noise of 0.114 mV rms.
 
 Bits in error against RF level through the model with the slow_cold parameters (1000
 PRBS-9 bits a level, `make model-sweep`). The model's noise is the whole input-referred
-noise of the slow_cold corner, 0.097 mV rms.
+noise of the slow_cold corner, 0.096 mV rms.
 
 ![Bits in error against RF level](plots/bit_errors.png)
 
@@ -172,19 +172,20 @@ runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equati
 
 | Parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| match_gain | 9.34 | 9.25 | 9.43 |
-| detector_n | 0.99 | 1.06 | 0.86 |
-| detector_gain | 0.328 | 0.385 | 0.237 |
-| rise_ns | 88 | 108 | 67 |
-| fall_ns | 119 | 138 | 101 |
+| match_gain | 9.62 | 9.60 | 9.64 |
+| detector_n | 1.00 | 1.08 | 0.90 |
+| detector_gain | 0.324 | 0.389 | 0.249 |
+| rise_ns | 94 | 115 | 74 |
+| fall_ns | 127 | 147 | 111 |
 | preamp_pole_ns | 122 | 144 | 101 |
-| step_mv | 0.466 | 0.431 | 0.515 |
-| noise_mv | 0.114 | 0.097 | 0.120 |
-| wake_ns | 3095 | 4303 | 2194 |
+| step_mv | 0.466 | 0.432 | 0.515 |
+| noise_mv | 0.113 | 0.096 | 0.119 |
+| wake_ns | 2881 | 4224 | 1892 |
 
 The files `model/typical.params`, `model/slow_cold.params` and `model/fast_hot.params`
-hold these values, written by a clean-clone signoff run of commit 338d007. Only noise_mv
-moved from the earlier CI runs, because it now holds the whole noise. The law's two parameters are a fit over -60 to -40 dBm
+hold these values, written by the model bench in `signoff sim signoff/slicer.toml model`
+runs of commit ff3aee6 (19d2ad6 at typical) with every block extracted and the match
+tuned to the drawn detector. The CI run fits the same values. The law's two parameters are a fit over -60 to -40 dBm
 and carry no meaning one by one (the follower alone would give a gain near 1 and a slope
 factor near 1.4). Outside that range the model extrapolates.
 
