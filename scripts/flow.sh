@@ -108,9 +108,9 @@ start=$SECONDS
 # Yosys's abc can hang under a long TMPDIR, as a run folder's may be.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 export TMPDIR=/tmp
-# One core at low priority, because in a sign-off run the long transistor benches beside
-# it decide the wall time.
-timeout 900 nice -n 10 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" \
+# One core at normal priority: at low priority the loaded sign-off machine starved it
+# past its time-out.
+timeout 900 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" \
   NUM_CORES=1 finish > "$work/flow.log" 2>&1 \
   || fail "the flow failed or timed out, see $work/flow.log"
 [[ -s $results/6_final.odb && -s $results/6_final.v ]] || fail "the flow wrote no 6_final views"

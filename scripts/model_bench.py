@@ -23,9 +23,8 @@ SLEW_LEVEL_DBM = -40.0
 TON_US = 0.5
 PULSE_US = 2.5
 TAIL_US = 1.5
-BRACKET_DB = 0.5
+BRACKET_DB = 0.25
 WIDEN_STEPS = 4
-HALVINGS = 1
 SPICE_TIMEOUT_S = 1200
 NOISE_TIMEOUT_S = 1600
 NOISE_FIGURES = ["track_gain", "track_mv_rms", "latch_mv_rms", "input_mv_rms", "integration_ns"]
@@ -146,17 +145,10 @@ def interpolate_level(low_dbm, low_mv, high_dbm, high_mv, target_mv=1.0):
 
 def find_level(steps_mv, model_dbm):
     """The level of a 1 mV step and the width of its last bracket. steps_mv runs the detector
-    at a list of levels side by side and returns their steps. The bracket's ends and its
-    middle run together, and the middle is the first halving."""
-    low, middle, high = model_dbm - BRACKET_DB, model_dbm, model_dbm + BRACKET_DB
-    low_mv, middle_mv, high_mv = steps_mv([low, middle, high])
-    halvings = HALVINGS
-    if low_mv < 1.0 <= high_mv and halvings > 0:
-        if middle_mv < 1.0:
-            low, low_mv = middle, middle_mv
-        else:
-            high, high_mv = middle, middle_mv
-        halvings -= 1
+    at a list of levels side by side and returns their steps. The bracket starts BRACKET_DB
+    either side of the model's level and is halved until it is no wider than that."""
+    low, high = model_dbm - BRACKET_DB, model_dbm + BRACKET_DB
+    low_mv, high_mv = steps_mv([low, high])
     for _ in range(WIDEN_STEPS):
         if low_mv < 1.0:
             break
@@ -169,7 +161,7 @@ def find_level(steps_mv, model_dbm):
         high_mv = steps_mv([high])[0]
     if not low_mv < 1.0 <= high_mv:
         raise BenchError(f"no 1 mV step between {low:.2f} and {high:.2f} dBm")
-    for _ in range(halvings):
+    while high - low > 2.0 * BRACKET_DB + 1e-9:
         middle = (low + high) / 2.0
         middle_mv = steps_mv([middle])[0]
         if middle_mv < 1.0:

@@ -85,19 +85,19 @@ def square_runs(levels):
 
 
 level, bracket = bench.find_level(square_runs, -51.2)
-result(abs(level + 51.0) < 1e-9 and bracket == 0.5 and len(calls) == 1 and len(calls[0]) == 3,
-       f"bisection: {level:.4f} dBm for -51 from -51.2, {len(calls)} round, bracket {bracket} dB")
+result(abs(level + 51.0) < 1e-9 and bracket == 0.5 and calls == [[-51.45, -50.95]],
+       f"bisection: {level:.4f} dBm for -51 from -51.2 in one round of two runs ({calls})")
 calls.clear()
 level, bracket = bench.find_level(square_runs, -50.7)
-result(abs(level + 51.0) < 1e-9 and bracket == 0.5 and len(calls) == 1,
-       f"bisection: {level:.4f} dBm for -51 from -50.7, bracket {bracket} dB")
+result(abs(level + 51.0) < 1e-9 and bracket <= 0.5 and calls[1] == [-52.95],
+       f"bisection: {level:.4f} dBm for -51 from -50.7, the bracket widened downwards to {bracket} dB")
 calls.clear()
 level, bracket = bench.find_level(square_runs, -54.0)
-result(abs(level + 51.0) < 1e-9 and calls[1:] == [[-51.5], [-49.5], [-52.0]],
+result(abs(level + 51.0) < 1e-9 and bracket <= 0.5 and calls[1:3] == [[-51.75], [-49.75]],
        f"bisection: {level:.4f} dBm for -51 from -54, the bracket widened upwards ({calls})")
 calls.clear()
 level, bracket = bench.find_level(square_runs, -48.0)
-result(abs(level + 51.0) < 1e-9 and calls[1:] == [[-50.5], [-52.5], [-50.0]],
+result(abs(level + 51.0) < 1e-9 and bracket <= 0.5 and calls[1:3] == [[-50.25], [-52.25]],
        f"bisection: {level:.4f} dBm for -51 from -48, the bracket widened downwards ({calls})")
 result(raises(bench.find_level, lambda levels: [0.5 for _ in levels], -51.0),
        "bisection: a detector that never reaches 1 mV fails")
