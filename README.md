@@ -73,91 +73,102 @@ all three corners, outside CI).
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit c7e5a1b (HOME
-empty, shared/ beside it), started at 12:22 on 2026-12-26 with nothing else running ("CI
-run"). An earlier clean-clone run of b768e37 gave the same sign-off figures to the last
-digit. Four of its tests failed: two because its folder name had capital letters, which
-ngspice lowers in the path of the RTL image, and two because the comparator phase decks
-lacked the second stage's netlist (mended in dc40d75). A later clean-clone run of 412f99f,
-which changes only the model bench's handling of its noise runs, its tests and the
-documents, gave the same figures in 13.2 minutes with 269 test items passed and none
-failed. The last clean-clone run, of 2737ed9 with the latch decide bench mended, gave the
-same macro figures in 13.7 minutes, 269 test items passed and none failed, and every drawn
-block's configuration SIGNOFF PASS but the sampler's, which is open on its listed fault. "Ext" means the preamplifier's two stages, trim DAC,
-sampler and latch were simulated from their extracted layouts (capacitance only). The
-detector, bias and level shifters are schematics everywhere. "Model" is the real-number
-model with the parameters that its bench fitted at that corner in the same run. Where a
-row is held at one corner only, the other columns are empty. Rows marked "own" are the
-project's own, not the specification's.
+The figures below come from `bash .ci/run` on a clean clone of commit a325719 (HOME
+empty, shared/ beside it), started at 16:30 UTC on 2026-12-26 with nothing else running ("CI
+run"). Every analog block was simulated from its extracted layout (capacitance only): the
+detector, bias, both preamplifier stages, trim DAC, sampler, latch and the eleven level
+shifters ("ext"). An earlier clean-clone run of 2693ed6, whose model bench bracketed the transistors' level
+with three runs in place of two and whose test runner started the drawn blocks'
+configurations after the suites, gave the same figures but for model_agreement (+0.06,
++0.11 and -0.05 dB) in 28.1 minutes, with 292 test items passed and none failed. A run of
+2f65a4f failed one item: the flow, then at low priority, ran past its time-out on the fully
+loaded machine (see the design failures).
+"Model" is the real-number model with the parameters that its bench fitted at that corner
+in the same run. Where a row is held at one corner only, the other columns are empty. Rows
+marked "own" are the project's own, not the specification's.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|---|
 | function_typical, carrier | receive.errors | 0 bits | 0 | 0 | 0 | CI run, ext |
 | wakeup | receive.wake_us | at most 50 us | 29.3 | 29.3 | 29.3 | CI run, ext |
 | step | step.errors | 0 decisions | 0 | 0 | 0 | CI run, ext |
-| kickback | kickback.peak_mv | at most 1.0 mV | 0.020 | 0.012 | 0.101 | CI run, ext |
-| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | -0.44 to +0.44 | | | CI run, ext, detector as the source |
-| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma | printed | -7.14 to +6.30 | | | CI run, ext |
-| noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.098 | | | CI run, ext |
-| input_noise, input_noise_extremes (own) | model.input_mv_rms, comparator in track from .noise and latch from an S-curve, root sum of squares | at most 0.15 mV at typical, 0.20 mV at slow_cold and fast_hot | 0.114 (latch 0.057, track 0.098) | 0.097 (0.035, 0.090) | 0.120 (0.048, 0.110) | CI run, ext |
-| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.23 | 0.20 | 0.47 | CI run, ext |
+| kickback | kickback.peak_mv | at most 1.0 mV | 0.021 | 0.012 | 0.102 | CI run, ext |
+| offset | offset.offset_cal_mv, mean and 3 sigma of 30 samples | within +-1.0 mV | -0.43 to +0.42 | | | CI run, ext, drawn detector pair as the source |
+| offset_untrimmed | offset.offset_raw_mv, mean and 3 sigma | printed | -8.53 to +6.93 | | | CI run, ext |
+| noise | noise.input_mv_rms, estimate from .noise to 1 THz | at most 0.15 mV rms (stretch) | 0.097 | | | CI run, ext |
+| input_noise, input_noise_extremes (own) | model.input_mv_rms, comparator in track from .noise and latch from an S-curve, root sum of squares | at most 0.15 mV at typical, 0.20 mV at slow_cold and fast_hot | 0.113 (latch 0.057, track 0.097) | 0.096 (0.035, 0.089) | 0.119 (0.048, 0.109) | CI run, ext |
+| powerdown | powerdown.ivdda_na, VCCD 1.7 and 1.9 V | at most 100 nA | 0.27 | 0.23 | 0.51 | CI run, ext |
 | logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.38 | 0.90 to 1.33 | 3.12 to 4.17 | CI run, synthesised netlist on the kit's cells, analog blocks ext |
-| active | active.idd_ua | at most 20 uA | 11.56 | | | CI run, ext |
-| startup | startup.settle_us | at most 10 us | 1.33 | 1.41 | 1.19 | CI run, ext |
-| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.00 | +0.06 | -0.02 | CI run, model against the transistors through the match (preamplifier ext) |
+| active | active.idd_ua | at most 20 uA | 11.57 | | | CI run, ext |
+| startup | startup.settle_us | at most 10 us | 1.47 | 1.62 | 1.34 | CI run, ext |
+| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.06 | +0.10 | +0.02 | CI run, model against the ext detector through the match |
 | model_pattern | model.pattern_errors, 8 bits at -45 dBm, slow_cold parameters at 0 C | 0 bits (stretch) | | 0 | | CI run, model |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 checks, 0 outputs | 0, 0 | | | CI run, Icarus around the model's typical parameters |
 | cal_typical, cal_slow_cold, cal_fast_hot (own) | calibration.cal_3sigma_mv_CORNER, worse of mean +- 3 sigma of 500 wake-ups | within +-1.0 mV | -0.54 | -0.49 | -0.56 | CI run, Icarus around each corner's model parameters with its whole noise |
 | flow_routing, flow_setup, flow_hold | flow.route_violations, setup_slack_ns, hold_slack_ns (worst of ss_n40C_1v60 and ff_n40C_1v95, 5% derate) | 0 violations, slack at least 0 | 0, 19.985 ns, 0.081 ns | | | CI run, routed |
 | logic_leakage, routed (own, printed) | flow.leakage_na, VCCD 1.8 V, PD high | printed | 1.715 | | | CI run, routed netlist on the kit's cells |
-| recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, ext, before the second stage |
-| comparator_noise (own, printed) | comparator_noise.input_mv_rms, S-curve of the whole comparator with device noise in every block | printed | 0.089 | | 0.094 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
-| step_noise (own row) | step_noise.wrong_decisions, the step row's case over 100 trials with device noise | 0 decisions | 0 | | 0 | crossings record, ext, outside CI, commits 0183981 and 4a0d262 |
+| recovery (own row) | recovery.recovery_errors after a -20 dBm pulse | 0 decisions | 0 | 0 | 0 | crossings record, outside CI, commit 1d59007, comparator ext, detector and bias schematic, before the second stage |
+| comparator_noise (own, printed) | comparator_noise.input_mv_rms, S-curve of the whole comparator with device noise in every block | printed | 0.089 | | 0.094 | crossings record, outside CI, commits 0183981 and 4a0d262, comparator ext, detector and bias schematic |
+| step_noise (own row) | step_noise.wrong_decisions, the step row's case over 100 trials with device noise | 0 decisions | 0 | | 0 | crossings record, outside CI, commits 0183981 and 4a0d262, comparator ext, detector and bias schematic |
+
+The drawn blocks' own rows, from the same CI run:
+
+| Block | Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| envelope_detector | envelope at -40 dBm, match tuned to the block | at least 4 mV | 8.67 | 9.71 | 7.30 |
+| bias | PD released to the VBP unit current within 1% | at most 10 us | 1.88 | 2.11 | 1.68 |
+| preamp | differential gain | at least 6 | 8.16 | 9.52 | 6.75 |
+| gain_stage | differential gain | at least 6 | 8.26 | 9.64 | 6.74 |
+| trim_dac | worst bit weight error | within 0.1 LSB | 0.0018 | 0.0024 | 0.0015 |
+| sampler | hold error at 8 mV | within 0.8 mV | -0.078 | -0.059 | -0.099 |
+| latch | LCLK to DECIDED at 1 mV | at most 20 ns | 6.74 | 11.33 | 5.16 |
+| level_shifter | worst static leakage, either state and direction | at most 1 nA | 0.011 | 0.013 | 0.019 |
+
+Each of them has zero DRC errors and an LVS match, and every configuration ends SIGNOFF
+PASS but the sampler's, which is open on its listed fault.
+
+With the detector drawn, the untrimmed offset widened from -7.1 to +6.3 mV to -8.5 to
++6.9 mV, still inside the trim range of +-14.8 mV at typical (a step of 0.47 mV). The
+benches' match is tuned to the drawn detector's 66 fF input (297 fF shunt). The detector
+alone gives 8.7 mV of envelope at -40 dBm at typical, about eight times the 1 mV
+threshold, where the first estimate was 15 mV.
 
 The whole input-referred noise is the comparator in track from .noise, with the detector
 and replica as its source and the sampled nodes' kT/C, and the latch's own noise from an
 S-curve with its device noise injected in transient and its inputs held by the sampler,
 referred to the input through the gain that the same runs measure. The model bench runs
 it beside its detector runs and takes it as the model's noise. Behind the second stage
-the latch adds 0.035 to 0.057 mV at the input, against 0.48 mV at typical behind the first
-stage alone. The latch's part carries about 16% of statistical scatter from its 150
-decisions. Outside CI, an S-curve of the whole comparator with device noise injected in
-every block gave 0.089 and 0.094 mV at typical and fast_hot on 100 kOhm sources, and the
-step row's case decided right in 100 noisy trials at both corners (crossings record).
+the latch adds 0.035 to 0.057 mV at the input. The latch's part carries about 16% of
+statistical scatter from its 150 decisions. Outside CI, an S-curve of the whole comparator
+with device noise injected in every block gave 0.089 and 0.094 mV at typical and fast_hot
+on 100 kOhm sources, and the step row's case decided right in 100 noisy trials at both
+corners (crossings record, with the detector and bias still schematics).
 
 The calibration bench runs 500 wake-ups in the model at each corner with that corner's
 whole noise, and the calibrated residual stays within 0.56 mV at 3 sigma. Without noise
-up to 46 of the 500 dies end one code off, because the first stage's pole has not quite
+up to 47 of the 500 dies end one code off, because the first stage's pole has not quite
 settled from the previous trial's DAC move when the next decision is made. That case is on
 the pending list until the transistors' settling is compared.
 
-The model agrees with the transistors within 0.06 dB at every corner. The planted
-circuit fault that should move a figure of the model and be caught by its row is still
-missing. Eleven slips of the detector were tried (see the design failures), and each was
-either followed by the model's fit or stopped the model bench, which signoff does not
-count as a catch. It stands on the pending list.
+The model agrees with the transistors within 0.10 dB at every corner, with the model fitted
+from the extracted detector. The planted circuit fault that should move a figure of the
+model and be caught by its row is still missing. Eleven slips of the detector were tried
+(see the design failures), and each was either followed by the model's fit or stopped the
+model bench, which signoff does not count as a catch. It stands on the pending list.
 
-The drawn blocks' own rows, from the same CI run, pass: both preamplifier stages' gains,
-the DAC's bit weights and the sampler's hold error, each with DRC clean and LVS matched.
-The latch's decide row missed at fast_hot in that run, because its bench still fed the
-sampler as the first stage would (0.43 V through 10 kOhm). Fed as the second stage feeds
-it (0.49 V through 500 kOhm), the latch decides +-1 mV right at every corner, in 6.74,
-11.33 and 5.16 ns at typical, slow_cold and fast_hot, and the row passes (`signoff run
-signoff/latch.toml` on e73e205 and in the clean-clone run of 2737ed9). The macro's circuit fault (the sampling switches wired to
-the comparator inputs) is caught by the kickback row, the latch's dummy gates by LVS, and
-the logic fault (the saturation test on the wrong bit) by the logic bench. The sampler's
-planted layout fault is no longer caught: behind the second stage its unmirrored stub
-moves the held difference by only 0.4 mV, inside the hold row, and it is a listed miss.
+The planted faults: the sampling switches wired to the comparator inputs are caught by the
+kickback row, the latch's dummy gates and the bias's swapped finger island by LVS, and the
+saturation test on the wrong bit of trim_search by the logic bench. The sampler's planted
+layout fault is no longer caught: behind the second stage its unmirrored stub moves the
+held difference by only 0.4 mV, inside the hold row, and it is a listed miss.
 
-The run took 13.9 minutes on 8 cores (91 CPU minutes), with 266 test items passed and none
-failed. The macro's spec group took 790 s and its faults 37 s. Summed over their corners
-and samples, with one thread a run, the benches took: receive 1502 s (three runs), model 1210 s (three runs, each
-with its noise runs beside the detector runs), offset 913 s (30 samples), step 452 s,
-active 296 s, powerdown 258 s, flow 205 s, kickback 113 s, calibration 26 s, and startup,
-noise and logic under 10 s each. The active bench started 5.7 minutes in.
-
-Power-down current at fast_hot is 0.47 nA. The untrimmed offset's worst of 7.1 mV sits
-inside the trim range of +-14.8 mV at typical (a step of 0.47 mV).
+The run took 28.7 minutes on 8 cores, with 292 test items passed and none failed. The
+macro's spec group took 1626 s and its faults 42 s. Every finger of the drawn
+detector and bias is a device of its own in the extracted netlists, so the benches that
+carry them are slower than with the schematics. Measured from each run folder's first to
+last file, with one thread a run and the machine shared by every bench: receive 4528 s (three runs, each about 25 minutes, the longest path of the run), model 2622 s (three runs, with their noise runs beside the detector runs), offset 2027 s (30 samples), step 1042 s, active 683 s, powerdown 375 s, flow 297 s, kickback 286 s, calibration 51 s, and startup, noise and logic under 30 s each. The whole run used 218 CPU minutes, so the 8 cores were busy for nearly all of it.
+The model bench runs its detector levels side by side and now decides the wall time with
+the receive bench.
 
 ## Model
 

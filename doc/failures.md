@@ -311,6 +311,24 @@ run that showed it is named where it matters.
   The model is fitted from the same runs that it is compared with, so the error does not
   enter model_agreement; it has not been measured in the receive bench.
 
+- The stock flow timed out in a clean-clone CI run of 2f65a4f. With every block extracted
+  the sign-off keeps all eight cores busy, and the flow, started at nice 10, ran past its
+  900 s limit in detailed routing. It now runs at normal priority (4.9 minutes in the run
+  of a325719).
+- With the detector and bias drawn, CI took 31.8 minutes on a clean clone of 6239bd6.
+  Every finger of those blocks is its own device in the extracted netlists, and the model
+  bench, which signoff starts about 11 minutes in, ran its six detector runs a corner one
+  after another at low priority (19 minutes). It now runs the fit levels side by side,
+  then the two ends of a 0.5 dB bracket side by side, at normal priority (15 minutes in the
+  run of a325719, 28.7 minutes in all). That run used 218 CPU minutes, so the limit is
+  now the machine's cores, not the order of the benches.
+
+- Two tests held values of the old design and failed in the CI run of 6239bd6: the model
+  bench's stand-in detector loaded RF_IN with the schematic's 38 fF, so the retuned match
+  missed its known RF_IN amplitude, and a test of the trim search's bench looked for the
+  top sweep point's input by its old value (14.664 mV). The stand-in now has the drawn
+  66 fF, and the test takes the top sweep point at any input.
+
 ## Planted faults
 
 - No circuit slip has yet been found that the model row catches. The model takes its
