@@ -192,8 +192,10 @@ detector through the bench's match, loaded by the preamplifier, at -60, -45 and 
 detector's outputs (gain, pole, offset, step and wake-up). The law's two
 parameters are fitted by least squares on the logarithm of the step. The bench then
 finds the RF level for a 1 mV envelope step on the model, by bisection in Icarus, and on
-the transistors, by a bracket of 0.5 dB either side of the model's level, one bisection
-and an interpolation in dB. None of the fit levels lies within 2 dB of the compared
+the transistors, by a bracket of 0.25 dB either side of the model's level and an
+interpolation in dB. The three fit levels run side by side, then the bracket's two ends. A
+bracket that does not hold the 1 mV step is widened and then halved until it is 0.5 dB
+wide again. None of the fit levels lies within 2 dB of the compared
 level, and the bench stops if one does. It prints the difference as rf_1mv_error_db and
 runs the 8-bit pattern at -45 dBm through the model. The model's noise is the macro's
 whole input-referred noise, from `scripts/input_noise.sh`, which the bench runs beside the
@@ -284,7 +286,7 @@ On a fresh machine two commands do all the set-up and runs:
 | `make bench-NAME CORNER=slow_cold` | runs any other bench at one corner |
 | `make flow` | takes trim_search through the stock OpenROAD flow into `build/flow/` and prints its route, slack and leakage figures |
 | `make model-sweep`, `make model-long` | the model's records of bits in error against RF level and of a long pattern, into `doc/` |
-| `make datasheet` | runs the datasheet's benches into `build/datasheet/` (about 27 CPU minutes, the offset samples on two cores) and draws the PNGs and their captions into `doc/plots/` |
+| `make datasheet` | runs the datasheet's benches into `build/datasheet/` (about 38 CPU minutes on d4a9e8e, the offset samples on two cores) and draws the PNGs and their captions into `doc/plots/` |
 
 The records that are too long for CI (the recovery case, the drift case, the latch's own noise, the
 whole comparator's noise and the crossings of the supply, temperature and passive ranges) run from

@@ -127,6 +127,9 @@ the temperature has moved 10 C from the last calibration. A code found at 0 C ag
 
 ## Typical curves
 
+The curves come from `make datasheet` on commit d4a9e8e, with every analog block simulated
+from its extracted layout. Each plot's caption file in `doc/plots/` names its run.
+
 Kickback at the detector's 100 kOhm source node against the differential input level, at
 typical and fast_hot. The switches, the equaliser and the second preamplifier stage keep
 it to a few tens of microvolts at typical. At 300 mV the first stage's input device that
@@ -134,15 +137,15 @@ carries the whole tail goes into triode, and at fast_hot its Cgd couples about 0
 
 ![Kickback against input level](plots/kickback_levels.png)
 
-Offset before and after trim over 30 mismatch samples at typical: sigma 3.09 mV before
-and 0.141 mV after.
+Offset before and after trim over 30 mismatch samples at typical: sigma 2.58 mV before
+and 0.142 mV after.
 
 ![Offset before and after trim](plots/offset.png)
 
 Input-referred noise density at typical, from .noise with the comparator in track. It
-integrates to 0.098 mV rms with the detector, of which the comparator gives 0.052 mV. The
+integrates to 0.097 mV rms with the detector, of which the comparator gives 0.052 mV. The
 latch's own part, from an S-curve with its device noise injected, adds 0.057 mV, for a
-whole input-referred noise of 0.114 mV rms.
+whole input-referred noise of 0.113 mV rms.
 
 ![Input-referred noise](plots/noise.png)
 
