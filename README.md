@@ -168,7 +168,11 @@ detector and bias is a device of its own in the extracted netlists, so the bench
 carry them are slower than with the schematics. Measured from each run folder's first to
 last file, with one thread a run and the machine shared by every bench: receive 4528 s (three runs, each about 25 minutes, the longest path of the run), model 2622 s (three runs, with their noise runs beside the detector runs), offset 2027 s (30 samples), step 1042 s, active 683 s, powerdown 375 s, flow 297 s, kickback 286 s, calibration 51 s, and startup, noise and logic under 30 s each. The whole run used 218 CPU minutes, so the 8 cores were busy for nearly all of it.
 The model bench runs its detector levels side by side and now decides the wall time with
-the receive bench.
+the receive bench. A later clean-clone run of ffcf683, whose code and tests are those of
+a325719 with newer documents, gave the same figures, 292 test items passed and none
+failed, but took 31.0 minutes (233 CPU minutes). Both runs are within a few minutes of
+what 8 cores can do with that much work, so the 30-minute aim is not met reliably, and the
+CI time stands on the pending list.
 
 ## Model
 

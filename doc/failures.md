@@ -321,7 +321,10 @@ run that showed it is named where it matters.
   after another at low priority (19 minutes). It now runs the fit levels side by side,
   then the two ends of a 0.5 dB bracket side by side, at normal priority (15 minutes in the
   run of a325719, 28.7 minutes in all). That run used 218 CPU minutes, so the limit is
-  now the machine's cores, not the order of the benches.
+  now the machine's cores, not the order of the benches. A run of ffcf683, with the same
+  code, took 31.0 minutes and 233 CPU minutes, so the time is not yet met reliably and is
+  on the pending list. Fewer, wider sink and diode units in the detector and bias would cut
+  the device count; they have not been tried, because they move the mirror ratios.
 
 - Two tests held values of the old design and failed in the CI run of 6239bd6: the model
   bench's stand-in detector loaded RF_IN with the schematic's 38 fF, so the retuned match
