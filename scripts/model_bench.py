@@ -146,7 +146,8 @@ def interpolate_level(low_dbm, low_mv, high_dbm, high_mv, target_mv=1.0):
 def find_level(steps_mv, model_dbm):
     """The level of a 1 mV step and the width of its last bracket. steps_mv runs the detector
     at a list of levels side by side and returns their steps. The bracket starts BRACKET_DB
-    either side of the model's level and is halved until it is no wider than that."""
+    either side of the model's level and, if it had to be widened, is halved until it is no
+    wider than at the start."""
     low, high = model_dbm - BRACKET_DB, model_dbm + BRACKET_DB
     low_mv, high_mv = steps_mv([low, high])
     for _ in range(WIDEN_STEPS):
