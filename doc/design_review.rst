@@ -316,3 +316,9 @@ now. Where the cover is not built yet, the item is on the pending list in
      - The model bench runs its three fit levels side by side, then the bracket's ends and
        middle side by side, at normal priority. Nothing that it measures was shortened.
      - The CI run's wall time in the README's results.
+   * - 29
+     - trim_search has no power-on reset, so powered up with PD low it can raise READY
+       on an uncalibrated code.
+     - moderate
+     - PD must be high during power-up, or pulsed once after the supplies settle.
+     - The pin tables and the wake-up text; no bench.

@@ -48,7 +48,7 @@ extracted kickback fell from 0.51 to 0.10 mV at fast_hot. It costs 2 uA and abou
 |---|---|---|---|
 | RF_IN | input | analog | carrier from the matching network, DC at 0 V |
 | CLK | input | VCCD | 1 MHz sample clock, 50% duty |
-| PD | input | VCCD | power-down, active high; resets the logic |
+| PD | input | VCCD | power-down, active high; resets the logic; must be high during power-up |
 | THR[1:0] | input | VCCD | slicing threshold, THR x 0.5 mV above the calibrated null |
 | DOUT | output | VCCD | sliced bit, valid from 50 ns after each rising CLK edge to the next |
 | READY | output | VCCD | calibration done; DOUT is data from the next rising edge |
@@ -59,7 +59,9 @@ The macro calibrates only after a power-down, and the trim step follows n kT/q. 
 therefore be pulsed, with the RF input idle, before the temperature moves 10 C from the
 last calibration. A code found at 0 C against +7.6 mV of offset leaves 0.28 mV at 10 C
 (drift bench, slow_cold, outside CI), which still fits the 1 mV limit with the
-calibration's own half step.
+calibration's own half step. trim_search has no power-on reset, so PD must be high while the
+supplies come up, or be pulsed once after they settle. Powered up with PD low, the macro
+can raise READY on an uncalibrated code.
 
 Data is promised from -40 dBm up to -20 dBm of available power at the match input.
 After a carrier of up to -20 dBm ends, DOUT is valid again from 2 us on (recovery

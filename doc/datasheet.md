@@ -33,7 +33,7 @@ runs the offset search after each power-down.
 |---|---|---|---|
 | RF_IN | input | analog | carrier from the matching network, DC at 0 V |
 | CLK | input | VCCD | 1 MHz sample clock, 50% duty |
-| PD | input | VCCD | power-down, active high; resets the logic |
+| PD | input | VCCD | power-down, active high; resets the logic; must be high during power-up |
 | THR[1:0] | input | VCCD | slicing threshold, THR x 0.5 mV above the calibrated null |
 | DOUT | output | VCCD | sliced bit, valid from 50 ns after each rising CLK edge to the next |
 | READY | output | VCCD | calibration done; DOUT is data from the next rising edge |
@@ -104,6 +104,10 @@ first, with SEARCH high, which moves the trip point down by half a step. It then
 SEARCH, applies the code found plus THR, saturated at 63, and raises READY one clock
 later, so the first rising edge that sees READY high has already made a data decision.
 From the release of PD to the first calibrated bit takes 29.3 us at every corner.
+
+trim_search has no power-on reset, so PD must be high while the supplies come up, or be
+pulsed once after they settle. Powered up with PD low, the macro can raise READY on an
+uncalibrated code.
 
 ![Wake-up at typical](plots/wakeup.png)
 
