@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DETECTOR_DECK = ROOT / "benches/model/detector.sp"
+FIT_DECK = ROOT / "benches/model/detector_fit.sp"
 PREAMP_DECK = ROOT / "benches/model/preamp.sp"
 NOISE_SCRIPT = ROOT / "scripts/input_noise.sh"
 MODEL_SOURCES = [ROOT / "model/tavwake_slicer_model.sv", ROOT / "rtl/trim_search.sv"]
@@ -20,9 +21,19 @@ MODEL_SOURCES = [ROOT / "model/tavwake_slicer_model.sv", ROOT / "rtl/trim_search
 FIT_LEVELS_DBM = [-60.0, -45.0, -40.0]
 DYNAMICS_LEVEL_DBM = -45.0
 SLEW_LEVEL_DBM = -40.0
-TON_US = 0.5
-PULSE_US = 2.5
-TAIL_US = 1.5
+# The carrier starts after a short baseline at the operating point. The pulse is a whole
+# number of carrier cycles (651), so that the deck's cancelling copy ends the carrier, and
+# the step is read over its last 0.2 us. Only the levels whose rise and fall the fit uses
+# run on after the carrier.
+CARRIER_HZ = 868e6
+TON_US = 0.1
+PULSE_US = 0.75
+TAIL_US = 0.5
+# The rectified step converges in first order in the time step. Each level runs at a step
+# limit and at twice it, and the step is extrapolated to zero step. The check repeats that
+# at half the limit, at the low end of the first bracket.
+STEP_PS = 5.0
+CHECK_PS = STEP_PS / 2.0
 BRACKET_DB = 0.25
 WIDEN_STEPS = 4
 SPICE_TIMEOUT_S = 1200
@@ -133,6 +144,22 @@ def fit_slew(start_mv, measured_ns, fall_ns):
     return math.sqrt(low * high)
 
 
+def extrapolate(fine_mv, coarse_mv):
+    """Step at zero time step from a run at a step limit and one at twice it, for an error
+    that grows in proportion to the step."""
+    return 2.0 * fine_mv - coarse_mv
+
+
+def convergence(bench, half):
+    """The bench's extrapolated step at one level (a result of Runner.detectors) against the
+    one from half its step limits, with half the figures of a run at CHECK_PS: the checked
+    step and the difference in percent of it."""
+    check_mv = extrapolate(half["step_mv"], bench["fine_mv"])
+    if check_mv <= 0.0 or bench["step_mv"] <= 0.0:
+        raise BenchError("convergence check needs positive steps")
+    return check_mv, 100.0 * (bench["step_mv"] - check_mv) / check_mv
+
+
 def interpolate_level(low_dbm, low_mv, high_dbm, high_mv, target_mv=1.0):
     """Level for target_mv, linear in dB of the step between two bracketing levels."""
     if not (low_mv < target_mv <= high_mv) or low_dbm >= high_dbm:
@@ -209,23 +236,51 @@ class Runner:
     def spice(self, tag, body, params, required):
         return self.run(self.deck(tag, body, params), required)
 
-    def detectors(self, levels):
-        """The detector at several levels side by side, one ngspice run each."""
-        params = [{"amp": f"{emf_of_dbm(dbm):.6e}", "ton": f"{TON_US}u", "tpulse": f"{PULSE_US}u",
-                   "tstop": f"{TON_US + PULSE_US + TAIL_US}u"} for dbm in levels]
-        decks = [self.deck(f"detector_{-dbm:.3f}dbm", DETECTOR_DECK, values)
-                 for dbm, values in zip(levels, params)]
+    def detector_runs(self, runs):
+        """Detector runs side by side, one ngspice run each: (level in dBm, step limit in ps,
+        time after the carrier in us) for each."""
+        decks = []
+        for dbm, step_ps, tail_us in runs:
+            values = {"amp": f"{emf_of_dbm(dbm):.6e}", "ton": f"{TON_US}u", "tpulse": f"{PULSE_US}u",
+                      "tstop": f"{TON_US + PULSE_US + tail_us:.6g}u", "tstepmax": f"{step_ps:g}p"}
+            decks.append(self.deck(f"detector_{-dbm:.3f}dbm_{step_ps:g}ps", DETECTOR_DECK, values))
+        required = ["step_mv", "rfin_mv", "rise_us", "fall_us"]
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            pending = [pool.submit(self.run, deck, required) for deck in decks]
+            return [job.result() for job in pending]
+
+    def fit_detectors(self, levels):
+        """The fit's levels with ngspice's own step control, a 2.5 us pulse and 1.5 us after it."""
+        decks = [self.deck(f"fit_detector_{-dbm:.3f}dbm", FIT_DECK,
+                           {"amp": f"{emf_of_dbm(dbm):.6e}", "ton": "0.5u", "tpulse": "2.5u", "tstop": "4.5u"})
+                 for dbm in levels]
         required = ["step_mv", "rfin_mv", "rise_us", "fall_us"]
         with ThreadPoolExecutor(max_workers=len(decks)) as pool:
             pending = [pool.submit(self.run, deck, required) for deck in decks]
             results = [job.result() for job in pending]
         for dbm, figures in zip(levels, results):
-            print(f"# transistors at {dbm:.3f} dBm: step {figures['step_mv']:.4f} mV, "
+            print(f"# fit run at {dbm:.3f} dBm: step {figures['step_mv']:.4f} mV, "
                   f"RF_IN {figures['rfin_mv']:.2f} mV", flush=True)
         return results
 
-    def detector(self, dbm):
-        return self.detectors([dbm])[0]
+    def detectors(self, levels, tail_levels=(), extra=()):
+        """Each level at STEP_PS and at twice it, side by side, with the step extrapolated to
+        zero step; rise, fall and RF_IN come from the finer run. Levels in tail_levels run on
+        after the carrier. The runs in extra go beside them, and their figures follow."""
+        runs = []
+        for dbm in levels:
+            runs.append((dbm, STEP_PS, TAIL_US if dbm in tail_levels else 0.0))
+            runs.append((dbm, 2.0 * STEP_PS, 0.0))
+        figures = self.detector_runs(runs + list(extra))
+        results = []
+        for index, dbm in enumerate(levels):
+            fine, coarse = figures[2 * index], figures[2 * index + 1]
+            step = extrapolate(fine["step_mv"], coarse["step_mv"])
+            results.append(dict(fine, step_mv=step, fine_mv=fine["step_mv"], coarse_mv=coarse["step_mv"]))
+            print(f"# transistors at {dbm:.3f} dBm: step {step:.4f} mV (at {STEP_PS:g} ps "
+                  f"{fine['step_mv']:.4f}, at {2.0 * STEP_PS:g} ps {coarse['step_mv']:.4f}), "
+                  f"RF_IN {fine['rfin_mv']:.2f} mV", flush=True)
+        return results, figures[2 * len(levels):]
 
     def icarus(self, tag, top, plusargs, required):
         image = self.folder / f"{tag}.vvp"
@@ -298,8 +353,11 @@ def main():
 
     noise_run = NoiseRun(folder)
     try:
+        if abs(PULSE_US * 1e-6 * CARRIER_HZ - round(PULSE_US * 1e-6 * CARRIER_HZ)) > 1e-6:
+            raise BenchError("the carrier pulse is not a whole number of cycles")
         # detector law at the fit levels, with the noise runs beside them
-        runs = dict(zip(FIT_LEVELS_DBM, runner.detectors(FIT_LEVELS_DBM)))
+        fit_runs = runner.fit_detectors(FIT_LEVELS_DBM)
+        runs = dict(zip(FIT_LEVELS_DBM, fit_runs))
         emfs = [emf_of_dbm(dbm) for dbm in FIT_LEVELS_DBM]
         match_gain = sum(runs[dbm]["rfin_mv"] * 1e-3 / emf for dbm, emf in zip(FIT_LEVELS_DBM, emfs)) / len(emfs)
         amplitudes = [match_gain * emf for emf in emfs]
@@ -341,9 +399,26 @@ def main():
                               ["rf_1mv_dbm", "rfin_40dbm_mv"])
         model_dbm = model["rf_1mv_dbm"]
 
-        # the transistors' level, by bisection from a bracket around the model's
-        transistor_dbm, bracket_db = find_level(
-            lambda levels: [figures["step_mv"] for figures in runner.detectors(levels)], model_dbm)
+        # The transistors' level, by bisection from a bracket around the model's. The first
+        # bracket's ends run beside the convergence check at its low end, and find_level
+        # takes them from the runs already made.
+        known = {}
+
+        def steps_mv(levels):
+            new = [dbm for dbm in levels if dbm not in known]
+            if new:
+                results, _ = runner.detectors(new)
+                known.update((dbm, figures["step_mv"]) for dbm, figures in zip(new, results))
+            return [known[dbm] for dbm in levels]
+
+        bracket = [model_dbm - BRACKET_DB, model_dbm + BRACKET_DB]
+        check_dbm = bracket[0]
+        first, half = runner.detectors(bracket, extra=[(check_dbm, CHECK_PS, 0.0)])
+        known.update((dbm, figures["step_mv"]) for dbm, figures in zip(bracket, first))
+        check_mv, convergence_error = convergence(first[0], half[0])
+        print(f"# convergence at {check_dbm:.3f} dBm: at {CHECK_PS:g} ps {half[0]['step_mv']:.4f} mV, "
+              f"extrapolated {check_mv:.4f} mV against {first[0]['step_mv']:.4f} mV", flush=True)
+        transistor_dbm, bracket_db = find_level(steps_mv, model_dbm)
         nearest_fit_db = min(abs(transistor_dbm - dbm) for dbm in FIT_LEVELS_DBM)
         if nearest_fit_db < 2.0:
             raise BenchError(f"the compared level {transistor_dbm:.2f} dBm lies within 2 dB of a fit level")
@@ -371,6 +446,8 @@ def main():
     print(f"rf_1mv_transistor_dbm = {transistor_dbm:.4f}")
     print(f"rf_1mv_bracket_db = {bracket_db:.4f}")
     print(f"rf_1mv_error_db = {model_dbm - transistor_dbm:.4f}")
+    print(f"convergence_level_dbm = {check_dbm:.4f}")
+    print(f"step_convergence_pct = {convergence_error:.4f}")
     print(f"pattern_errors = {pattern['pattern_errors']:.0f}")
     print(f"pattern_decision_errors = {pattern['pattern_decision_errors']:.0f}")
     return 0

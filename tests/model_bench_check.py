@@ -102,6 +102,52 @@ result(abs(level + 51.0) < 1e-9 and bracket <= 0.5 and calls[1:3] == [[-50.25], 
 result(raises(bench.find_level, lambda levels: [0.5 for _ in levels], -51.0),
        "bisection: a detector that never reaches 1 mV fails")
 
+# Extrapolation to zero time step, exact for an error linear in the step
+def linear_law(step_ps):
+    return 0.7 + 0.01 * step_ps
+
+
+result(abs(bench.extrapolate(linear_law(5.0), linear_law(10.0)) - 0.7) < 1e-12,
+       "extrapolation: 0.7 mV from a step that grows by 0.01 mV a ps")
+result(abs(bench.extrapolate(linear_law(10.0), linear_law(5.0)) - 0.85) < 1e-12,
+       "extrapolation: the runs swapped give another step")
+result(abs(bench.PULSE_US * 1e-6 * bench.CARRIER_HZ - round(bench.PULSE_US * 1e-6 * bench.CARRIER_HZ)) < 1e-6,
+       "carrier pulse: a whole number of cycles")
+
+# Convergence figure: known steps, both signs, and a step that is not positive
+check_mv, error_pct = bench.convergence({"step_mv": 1.01, "fine_mv": 1.2}, {"step_mv": 1.1})
+result(abs(check_mv - 1.0) < 1e-12 and abs(error_pct - 1.0) < 1e-9,
+       f"convergence: +1% from 1.01 mV against 1.00 mV ({error_pct:.4f})")
+check_mv, error_pct = bench.convergence({"step_mv": 0.99, "fine_mv": 1.2}, {"step_mv": 1.1})
+result(abs(error_pct + 1.0) < 1e-9, f"convergence: -1% from 0.99 mV against 1.00 mV ({error_pct:.4f})")
+result(raises(bench.convergence, {"step_mv": 1.0, "fine_mv": 1.2}, {"step_mv": 0.5}),
+       "convergence: a checked step below zero fails")
+
+# The detector runs through a simulator whose step follows 0.5 + 0.01 h + 0.001 h^2 mV
+with tempfile.TemporaryDirectory() as folder:
+    fake = Path(folder) / "bin"
+    fake.mkdir()
+    (fake / "ngspice").symlink_to(CASES / "model_fake_ngspice_law.sh")
+    header = Path(folder) / "header.spice"
+    header.write_text("* empty\n")
+    original_path = os.environ["PATH"]
+    os.environ["PATH"] = f"{fake}:{original_path}"
+    try:
+        runner = bench.Runner(Path(folder), header, header)
+        levels, half = runner.detectors([-50.0], extra=[(-50.0, bench.CHECK_PS, 0.0)])
+        h = bench.STEP_PS
+        law = lambda step: 0.5 + 0.01 * step + 0.001 * step * step  # noqa: E731
+        want = 2.0 * law(h) - law(2.0 * h)
+        result(abs(levels[0]["step_mv"] - want) < 1e-6 and abs(levels[0]["rfin_mv"] - (10.0 + h)) < 1e-6,
+               f"detector runs: step {levels[0]['step_mv']:.6f} mV against {want:.6f}, RF_IN from the finer run")
+        _, error_pct = bench.convergence(levels[0], half[0])
+        want_half = 2.0 * law(h / 2.0) - law(h)
+        want_pct = 100.0 * (want - want_half) / want_half
+        result(abs(error_pct - want_pct) < 1e-4 and want_pct < -1.0,
+               f"detector runs: convergence {error_pct:.4f}% against {want_pct:.4f}%")
+    finally:
+        os.environ["PATH"] = original_path
+
 # Fall slew from a known fall
 measured = bench.fall_time(30.0, 0.05, 150.0)
 slew = bench.fit_slew(30.0, measured, 150.0)

@@ -20,26 +20,29 @@ Xpreamp vdda 0 inp inn outp outn vbp preamp
 * the start-up node floats at DC, so the operating point is steered to the running state
 .nodeset v(xbias.vbnc)=0.47 v(xbias.vbp)=0.75 v(xbias.xs)=0
 
-* Fine steps are needed only while the carrier is on; trtol does that without a global tmax.
-.option trtol=0.3
+* Gear at a fixed step limit that the bench sets (tstepmax). The rectified step converges
+* only in first order in the step: at fast_hot near a 1 mV step it read 4.5%, 2.3% and 1.1%
+* above its limit at 5, 2.5 and 1.25 ps, and ngspice's own step control at trtol 0.3 read
+* up to 36% high. The bench runs each level at two limits and extrapolates.
+.option method=gear
 
 .control
 set num_threads=1
 save v(rfin) v(inp) v(inn) v(vbn)
-tran 10n $&tstop
+tran 10n $&tstop 0 $&tstepmax
 
 let diff = v(inp) - v(inn)
-let t_base = ton - 0.1u
+let t_base = ton - 0.01u
 let t_off = ton + tpulse
-let t_settled = t_off - 0.4u
+let t_settled = t_off - 0.2u
 
 * sentinels, because a failed measure keeps the old value
 let base = 1e30
 let settled = 1e30
 let rf_peak = -1
 let vbn_start = -1
-meas tran vbn_start find v(vbn) at=0.05u
-meas tran base avg diff from=0.1u to=$&t_base
+meas tran vbn_start find v(vbn) at=0.02u
+meas tran base avg diff from=0.02u to=$&t_base
 meas tran settled avg diff from=$&t_settled to=$&t_off
 meas tran rf_peak max v(rfin) from=$&t_settled to=$&t_off
 if vbn_start < 0.3
