@@ -12,7 +12,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DETECTOR_DECK = ROOT / "benches/model/detector.sp"
-FIT_DECK = ROOT / "benches/model/detector_fit.sp"
 PREAMP_DECK = ROOT / "benches/model/preamp.sp"
 NOISE_SCRIPT = ROOT / "scripts/input_noise.sh"
 MODEL_SOURCES = [ROOT / "model/tavwake_slicer_model.sv", ROOT / "rtl/trim_search.sv"]
@@ -249,20 +248,6 @@ class Runner:
             pending = [pool.submit(self.run, deck, required) for deck in decks]
             return [job.result() for job in pending]
 
-    def fit_detectors(self, levels):
-        """The fit's levels with ngspice's own step control, a 2.5 us pulse and 1.5 us after it."""
-        decks = [self.deck(f"fit_detector_{-dbm:.3f}dbm", FIT_DECK,
-                           {"amp": f"{emf_of_dbm(dbm):.6e}", "ton": "0.5u", "tpulse": "2.5u", "tstop": "4.5u"})
-                 for dbm in levels]
-        required = ["step_mv", "rfin_mv", "rise_us", "fall_us"]
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            pending = [pool.submit(self.run, deck, required) for deck in decks]
-            results = [job.result() for job in pending]
-        for dbm, figures in zip(levels, results):
-            print(f"# fit run at {dbm:.3f} dBm: step {figures['step_mv']:.4f} mV, "
-                  f"RF_IN {figures['rfin_mv']:.2f} mV", flush=True)
-        return results
-
     def detectors(self, levels, tail_levels=(), extra=()):
         """Each level at STEP_PS and at twice it, side by side, with the step extrapolated to
         zero step; rise, fall and RF_IN come from the finer run. Levels in tail_levels run on
@@ -356,7 +341,7 @@ def main():
         if abs(PULSE_US * 1e-6 * CARRIER_HZ - round(PULSE_US * 1e-6 * CARRIER_HZ)) > 1e-6:
             raise BenchError("the carrier pulse is not a whole number of cycles")
         # detector law at the fit levels, with the noise runs beside them
-        fit_runs = runner.fit_detectors(FIT_LEVELS_DBM)
+        fit_runs, _ = runner.detectors(FIT_LEVELS_DBM, tail_levels=(DYNAMICS_LEVEL_DBM, SLEW_LEVEL_DBM))
         runs = dict(zip(FIT_LEVELS_DBM, fit_runs))
         emfs = [emf_of_dbm(dbm) for dbm in FIT_LEVELS_DBM]
         match_gain = sum(runs[dbm]["rfin_mv"] * 1e-3 / emf for dbm, emf in zip(FIT_LEVELS_DBM, emfs)) / len(emfs)
