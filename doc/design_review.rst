@@ -321,4 +321,10 @@ now. Where the cover is not built yet, the item is on the pending list in
        on an uncalibrated code.
      - moderate
      - PD must be high during power-up, or pulsed once after the supplies settle.
-     - The pin tables and the wake-up text; no bench.
+     - Pin tables and wake-up text; no bench.
+   * - 30
+     - The model bench's detector runs were unconverged in time step; fit and comparison
+       shared the error, hiding a miss of over 1 dB at fast_hot.
+     - moderate
+     - Gear at 5 and 10 ps, extrapolated to zero step; refitted.
+     - Own row model_convergence.

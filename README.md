@@ -195,22 +195,29 @@ The model bench (`scripts/model_bench.py`, a command bench of `signoff/slicer.to
 the parameters at each corner from block runs on the corner's netlists: the bias and the
 detector through the bench's match, loaded by the preamplifier, at -60, -45 and -40 dBm
 (the law, the match gain, rise and fall), and the preamplifier with the trim DAC on the
-detector's outputs (gain, pole, offset, step and wake-up). The law's two
-parameters are fitted by least squares on the logarithm of the step. The bench then
-finds the RF level for a 1 mV envelope step on the model, by bisection in Icarus, and on
-the transistors, by a bracket of 0.25 dB either side of the model's level and an
-interpolation in dB. The three fit levels run side by side, then the bracket's two ends. A
-bracket that does not hold the 1 mV step is widened and then halved until it is 0.5 dB
-wide again. None of the fit levels lies within 2 dB of the compared
-level, and the bench stops if one does. It prints the difference as rf_1mv_error_db and
-runs the 8-bit pattern at -45 dBm through the model. The model's noise is the macro's
-whole input-referred noise, from `scripts/input_noise.sh`, which the bench runs beside the
-detector runs: the comparator in track with the detector and replica as its source
-(`.noise` to 1 THz at the sampled nodes, so the sampled kT/C is in), then an S-curve of the
-latch with its device noise injected in transient and the sampler holding its inputs,
-referred to the input through the gain that the first run measures. The bench prints the
-parts (track_mv_rms, latch_mv_rms) and the total (input_mv_rms), which has rows of our own:
-at most 0.15 mV at typical and 0.20 mV at slow_cold and fast_hot.
+detector's outputs (gain, pole, offset, step and wake-up). The rectified step converges
+only in first order in the time step, so each detector level runs with Gear at step limits
+of 5 and 10 ps, and the step is extrapolated to zero step; rise, fall and RF_IN come from
+the 5 ps run. The carrier is a 0.75 us pulse after a 0.1 us baseline, the step is read
+over its last 0.2 us, and only the -45 and -40 dBm runs go on 0.5 us after it for the
+fall. The law's two parameters are fitted by least squares on the logarithm of the step.
+The bench then finds the RF level for a 1 mV envelope step on the model, by bisection in
+Icarus, and on the transistors, by a bracket of 0.25 dB either side of the model's level
+and an interpolation in dB. The three fit levels run side by side, then the bracket's two
+ends beside a run at 2.5 ps at the low end: there the step extrapolated from 2.5 and 5 ps
+is compared with the bench's own, and the difference is printed as step_convergence_pct,
+which an own row (model_convergence) holds within 2%. A bracket that does not hold the 1
+mV step is widened and then halved until it is 0.5 dB wide again. None of the fit levels
+lies within 2 dB of the compared level, and the bench stops if one does. It prints the
+difference as rf_1mv_error_db and runs the 8-bit pattern at -45 dBm through the model. The
+model's noise is the macro's whole input-referred noise, from `scripts/input_noise.sh`,
+which the bench runs beside the detector runs: the comparator in track with the detector
+and replica as its source (`.noise` to 1 THz at the sampled nodes, so the sampled kT/C is
+in), then an S-curve of the latch with its device noise injected in transient and the
+sampler holding its inputs, referred to the input through the gain that the first run
+measures. The bench prints the parts (track_mv_rms, latch_mv_rms) and the total
+(input_mv_rms), which has rows of our own: at most 0.15 mV at typical and 0.20 mV at
+slow_cold and fast_hot.
 
 The records that CI does not run use the model with the slow_cold parameters:
 `make model-sweep` writes bits in error against RF level into `doc/model_sweep.csv`

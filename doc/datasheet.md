@@ -90,7 +90,7 @@ README's results section.
 | Active current, both supplies | calibrated and receiving | 20 uA max | 11.57 uA | | | ext |
 | Bias start-up | within 5% of final current | 10 us max | 1.47 us | 1.62 us | 1.34 us | ext |
 | RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.06 dB | +0.10 dB | +0.02 dB | model |
-| RF level for a 1 mV envelope step, transistors | | | -50.6 dBm | -51.2 dBm | -49.7 dBm | ext |
+| RF level for a 1 mV envelope step, transistors | | | -49.5 dBm | -50.2 dBm | -48.4 dBm | ext |
 | RF_IN amplitude at -40 dBm | | | 60.8 mV | 60.7 mV | 60.9 mV | ext |
 | 8-bit pattern at -45 dBm | slow_cold parameters at 0 C | 0 errors (stretch) | | 0 | | model |
 
@@ -132,7 +132,8 @@ the temperature has moved 10 C from the last calibration. A code found at 0 C ag
 ## Typical curves
 
 The curves come from `make datasheet` on commit d4a9e8e, with every analog block simulated
-from its extracted layout. Each plot's caption file in `doc/plots/` names its run.
+from its extracted layout, but for the bits in error, drawn from the model sweep of commit
+be48ac1. Each plot's caption file in `doc/plots/` names its run or data.
 
 Kickback at the detector's 100 kOhm source node against the differential input level, at
 typical and fast_hot. The switches, the equaliser and the second preamplifier stage keep
@@ -154,8 +155,9 @@ whole input-referred noise of 0.113 mV rms.
 ![Input-referred noise](plots/noise.png)
 
 Bits in error against RF level through the model with the slow_cold parameters (1000
-PRBS-9 bits a level, `make model-sweep`). The model's noise is the whole input-referred
-noise of the slow_cold corner, 0.096 mV rms.
+PRBS-9 bits a level, `make model-sweep` on commit be48ac1, drawn by
+`scripts/datasheet_plots.py --only model_sweep`). The model's noise is the whole
+input-referred noise of the slow_cold corner, 0.096 mV rms.
 
 ![Bits in error against RF level](plots/bit_errors.png)
 
@@ -179,11 +181,12 @@ runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equati
 
 | Parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| match_gain | 9.62 | 9.60 | 9.64 |
-| detector_n | 1.00 | 1.08 | 0.90 |
-| detector_gain | 0.324 | 0.389 | 0.249 |
-| rise_ns | 94 | 115 | 74 |
-| fall_ns | 127 | 147 | 111 |
+| match_gain | 9.62 | 9.60 | 9.63 |
+| detector_n | 3.45 | 2.92 | 4.69 |
+| detector_gain | 2.95 | 2.28 | 4.83 |
+| rise_ns | 67 | 90 | 45 |
+| fall_ns | 90 | 117 | 68 |
+| fall_slew_v_us | 100 | 0.067 | 100 |
 | preamp_pole_ns | 122 | 144 | 101 |
 | step_mv | 0.466 | 0.432 | 0.515 |
 | noise_mv | 0.113 | 0.096 | 0.119 |
@@ -191,10 +194,16 @@ runs the trim_search RTL, so it needs `rtl/trim_search.sv` beside it. Its equati
 
 The files `model/typical.params`, `model/slow_cold.params` and `model/fast_hot.params`
 hold these values, written by the model bench in `signoff sim signoff/slicer.toml model`
-runs of commit ff3aee6 (19d2ad6 at typical) with every block extracted and the match
-tuned to the drawn detector. The CI run fits the same values. The law's two parameters are a fit over -60 to -40 dBm
-and carry no meaning one by one (the follower alone would give a gain near 1 and a slope
-factor near 1.4). Outside that range the model extrapolates.
+runs of commit c0ea838 with every block extracted and the match tuned to the drawn
+detector. The CI run fits the same values. Each detector level of the bench runs with Gear
+at step limits of 5 and 10 ps, and its step is extrapolated to zero step; the bench's own
+row model_convergence holds that within 2% of the same done at half those limits. The
+law's two parameters are a fit over -60 to -40 dBm, where the detector is within 3% of
+square law at every corner (its step grows 31.1 to 31.5 times over the 15 dB from -60 to
+-45 dBm and 3.07 to 3.14 times over the next 5 dB), so the fit fixes little more than the
+gain over the square of the slope factor, and the two carry no meaning one by one. At
+slow_cold the -40 dBm fall is 3% slower than the -45 dBm one, and the fit limits the fall
+to 0.067 V/us above a 7.9 mV knee. Outside -60 to -40 dBm the model extrapolates.
 
 ## Logic
 

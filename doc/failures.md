@@ -186,8 +186,9 @@ run that showed it is named where it matters.
 - The startup bench found a false 14 us settling time at fast_hot from trapezoidal
   ringing in the sensed current. It integrates with Gear.
 - The detector steps came out 17% low where ngspice's own step control was too coarse
-  inside the carrier pulse. The detector deck sets trtol=0.3, which agrees within 2% with
-  an 8 ps fixed-step reference, still without a global time-step limit.
+  inside the carrier pulse. The detector deck then set trtol=0.3, which agreed within 2%
+  with an 8 ps fixed-step reference at the levels compared. Near a 1 mV step it did not
+  (the model bench's detector runs, below).
 - The gate-level trim_search view misses clock edges at reltol=1e-3 with a 2 ns step, so
   READY never rises. Every signoff run uses reltol=1e-4, which the generated netlist's
   header states.
@@ -306,10 +307,51 @@ run that showed it is named where it matters.
 - The detector's envelope depends on the time step. With trtol 0.3 and the default reltol
   it read 9% high (9.22 against 8.46 mV at typical, schematic), and Gear without a step
   limit read 25% low. Gear at 10 ps and the trapezoidal rule at 4 ps, with reltol 1e-4,
-  agree within 0.1%, and the detector's own bench uses the first. The macro's benches and
-  the model's detector runs keep trtol 0.3, so their envelope can read high by as much.
-  The model is fitted from the same runs that it is compared with, so the error does not
-  enter model_agreement; it has not been measured in the receive bench.
+  agree within 0.1%, and the detector's own bench uses the first. The macro's benches
+  keep ngspice's own step control (trtol 3 inside the receive bench's carrier), so their
+  envelope can read high by as much; it has not been measured in the receive bench.
+- **The model bench's detector runs were not converged in the time step, and the model
+  missed the transistors by more than 1 dB at fast_hot.** The bench ran the detector at
+  trtol 0.3 with no step limit, and fitted the model and found the transistors' 1 mV level
+  from the same runs, so both carried the same error and model_agreement printed +0.02 dB.
+  Runs of the bench's detector deck at fast_hot and -49.7 dBm, on the macro's extracted
+  netlists, one ngspice run each:
+  - At trtol 0.3 the step drifted upward through the 2.5 us carrier: 0.863, 0.943 and
+    1.000 mV read 0.3 to 0.5, 0.7 to 0.9 and 2.1 to 2.5 us into it. At trtol 0.1 and 0.03
+    it still drifted, to 0.927 and 0.876 mV.
+  - With Gear at fixed step limits of 5, 2.5 and 1.25 ps it read 0.768, 0.751 and
+    0.743 mV (0.6 to 0.8 us into a 0.8 us pulse): first order in the step, which
+    extrapolates to 0.734 mV from either pair. The trapezoidal rule at 2.5 ps read 0.757 mV.
+  - The DC of the follower's gate, held by 500 kOhm from VB, moves with the error: 0.35 to
+    0.5 us into the carrier it had moved 0.28 mV at trtol 0.3, 0.12 mV at 10 ps
+    (trapezoidal), 0.08 mV at 10 ps and 0.04 mV at 5 ps (Gear).
+  Fix: every detector run of the bench (fit levels, bracket and bisection) runs with Gear
+  at 5 and at 10 ps, and the step is extrapolated to zero step. The pulse is 0.75 us (651
+  whole carrier cycles, so that the cancelling copy ends it) after a 0.1 us baseline, and
+  only the -45 and -40 dBm runs go on 0.5 us after it. An own row, model_convergence,
+  repeats the extrapolation at half those limits (2.5 and 5 ps) at the low end of the first
+  bracket and holds the two within 2%.
+  - The first step of the fix (commit cf2b246) found the transistors' level the new way and
+    left the fit on the old runs. There `signoff sim signoff/slicer.toml model --corner
+    fast_hot` missed model_agreement at -1.35 dB (model -49.72 dBm, transistors
+    -48.37 dBm) and met model_convergence at +0.19%. A first try of that run ran past the
+    bench's 30 minutes while the next commit's three corners ran beside it.
+  - On commit c0ea838 (`signoff sim signoff/slicer.toml model`, each corner) the bench gave
+    model_agreement +0.0007, +0.0013 and -0.0005 dB and model_convergence +0.22, +0.24 and
+    +0.20% at typical, slow_cold and fast_hot. The transistors' 1 mV levels are -49.46,
+    -50.18 and -48.37 dBm, about 1 dB above the old runs' -50.6, -51.2 and -49.7 dBm.
+  - Converged, the detector is within 3% of square law from -60 to -40 dBm at every
+    corner. The old runs, 37%, 35% and 10% high at -60, -45 and -40 dBm at fast_hot, had
+    bent it. The fit's slope factor moved from between 0.9 and 1.1 to between 2.9 and 4.7,
+    and the gain with it, since near square law only the gain over the slope factor
+    squared is fixed.
+  - At slow_cold the -40 dBm fall is 3% longer than the -45 dBm one, just over the bench's
+    2% margin, so the fit now limits the model's fall to 0.067 V/us above a 7.9 mV knee.
+    Only envelopes above about -41 dBm reach it, and no row judges the model there.
+  - The detector runs cost about twice the CPU time of the old ones. On a lightly loaded
+    machine a 0.85 us run took about 185 s at 5 ps, 100 s at 10 ps and 365 s at 2.5 ps,
+    against 195 to 240 s for a 4.5 us run at trtol 0.3, so a corner needs about 2000 CPU
+    seconds of detector runs where it needed about 1050 (runs of cf2b246 at fast_hot).
 
 - The stock flow timed out in a clean-clone CI run of 2f65a4f. With every block extracted
   the sign-off keeps all eight cores busy, and the flow, started at nice 10, ran past its
