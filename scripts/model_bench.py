@@ -35,7 +35,8 @@ STEP_PS = 5.0
 CHECK_PS = STEP_PS / 2.0
 BRACKET_DB = 0.25
 WIDEN_STEPS = 4
-SPICE_TIMEOUT_S = 1200
+# A 5 ps fit run took 19 minutes in a fully loaded CI run of 821656f, against 5 on a free core.
+SPICE_TIMEOUT_S = 3000
 NOISE_TIMEOUT_S = 1600
 NOISE_FIGURES = ["track_gain", "track_mv_rms", "latch_mv_rms", "input_mv_rms", "integration_ns"]
 DECIDE_NS = 20.0

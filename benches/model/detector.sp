@@ -22,8 +22,9 @@ Xpreamp vdda 0 inp inn outp outn vbp preamp
 
 * Gear at a fixed step limit that the bench sets (tstepmax). The rectified step converges
 * only in first order in the step: at fast_hot near a 1 mV step it read 4.5%, 2.3% and 1.1%
-* above its limit at 5, 2.5 and 1.25 ps, and ngspice's own step control at trtol 0.3 read
-* up to 36% high. The bench runs each level at two limits and extrapolates.
+* above its value extrapolated to zero step at limits of 5, 2.5 and 1.25 ps, and ngspice's
+* own step control at trtol 0.3 read up to 36% high. The bench runs each level at two
+* limits and extrapolates.
 .option method=gear
 
 .control
