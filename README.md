@@ -75,16 +75,15 @@ all three corners, outside CI).
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit a325719 (HOME
-empty, shared/ beside it), started at 16:30 UTC on 2026-12-26 with nothing else running ("CI
+The figures below come from `bash .ci/run` on a clean clone of commit f1c9232 (HOME
+empty, shared/ beside it), started at 04:18 UTC on 2026-12-27 with nothing else running ("CI
 run"). Every analog block was simulated from its extracted layout (capacitance only): the
 detector, bias, both preamplifier stages, trim DAC, sampler, latch and the eleven level
-shifters ("ext"). An earlier clean-clone run of 2693ed6, whose model bench bracketed the transistors' level
-with three runs in place of two and whose test runner started the drawn blocks'
-configurations after the suites, gave the same figures but for model_agreement (+0.06,
-+0.11 and -0.05 dB) in 28.1 minutes, with 292 test items passed and none failed. A run of
-2f65a4f failed one item: the flow, then at low priority, ran past its time-out on the fully
-loaded machine (see the design failures).
+shifters ("ext"). The model bench's figures are those of its runs on c0ea838, from which the
+committed parameter files were written, and the CI run fitted the same parameters. A
+clean-clone run of 821656f, the same code with the model bench's old time-outs, was
+stopped 30 minutes in, when its model bench could no longer end within them; every suite
+and block configuration that had ended by then had passed.
 "Model" is the real-number model with the parameters that its bench fitted at that corner
 in the same run. Where a row is held at one corner only, the other columns are empty. Rows
 marked "own" are the project's own, not the specification's.
@@ -103,7 +102,8 @@ marked "own" are the project's own, not the specification's.
 | logic_leakage | powerdown.ivccd_na, VCCD 1.7 and 1.9 V | printed | 0.93 to 1.38 | 0.90 to 1.33 | 3.12 to 4.17 | CI run, synthesised netlist on the kit's cells, analog blocks ext |
 | active | active.idd_ua | at most 20 uA | 11.57 | | | CI run, ext |
 | startup | startup.settle_us | at most 10 us | 1.47 | 1.62 | 1.34 | CI run, ext |
-| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.06 | +0.10 | +0.02 | CI run, model against the ext detector through the match |
+| model_agreement | model.rf_1mv_error_db, model minus transistors | within +-1 dB | +0.0007 | +0.0013 | -0.0005 | CI run, model against the ext detector through the match |
+| model_convergence (own) | model.step_convergence_pct, the bench's detector step extrapolated to zero time step against the same from half its step limits | within +-2% | +0.22 | +0.24 | +0.20 | CI run, ext |
 | model_pattern | model.pattern_errors, 8 bits at -45 dBm, slow_cold parameters at 0 C | 0 bits (stretch) | | 0 | | CI run, model |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 checks, 0 outputs | 0, 0 | | | CI run, Icarus around the model's typical parameters |
 | cal_typical, cal_slow_cold, cal_fast_hot (own) | calibration.cal_3sigma_mv_CORNER, worse of mean +- 3 sigma of 500 wake-ups | within +-1.0 mV | -0.54 | -0.49 | -0.56 | CI run, Icarus around each corner's model parameters with its whole noise |
@@ -152,8 +152,9 @@ up to 47 of the 500 dies end one code off, because the first stage's pole has no
 settled from the previous trial's DAC move when the next decision is made. That case is on
 the pending list until the transistors' settling is compared.
 
-The model agrees with the transistors within 0.10 dB at every corner, with the model fitted
-from the extracted detector. The planted circuit fault that should move a figure of the
+The model agrees with the transistors within 0.002 dB at every corner, with the model fitted
+from the extracted detector's runs at converged time steps (within 0.25% of the same at half
+the step limits). The planted circuit fault that should move a figure of the
 model and be caught by its row is still missing. Eleven slips of the detector were tried
 (see the design failures), and each was either followed by the model's fit or stopped the
 model bench, which signoff does not count as a catch. It stands on the pending list.
@@ -164,17 +165,18 @@ saturation test on the wrong bit of trim_search by the logic bench. The sampler'
 layout fault is no longer caught: behind the second stage its unmirrored stub moves the
 held difference by only 0.4 mV, inside the hold row, and it is a listed miss.
 
-The run took 28.7 minutes on 8 cores, with 292 test items passed and none failed. The
-macro's spec group took 1626 s and its faults 42 s. Every finger of the drawn
-detector and bias is a device of its own in the extracted netlists, so the benches that
-carry them are slower than with the schematics. Measured from each run folder's first to
-last file, with one thread a run and the machine shared by every bench: receive 4528 s (three runs, each about 25 minutes, the longest path of the run), model 2622 s (three runs, with their noise runs beside the detector runs), offset 2027 s (30 samples), step 1042 s, active 683 s, powerdown 375 s, flow 297 s, kickback 286 s, calibration 51 s, and startup, noise and logic under 30 s each. The whole run used 218 CPU minutes, so the 8 cores were busy for nearly all of it.
-The model bench runs its detector levels side by side and now decides the wall time with
-the receive bench. A later clean-clone run of ffcf683, whose code and tests are those of
-a325719 with newer documents, gave the same figures, 292 test items passed and none
-failed, but took 31.0 minutes (233 CPU minutes). Both runs are within a few minutes of
-what 8 cores can do with that much work, so the 30-minute aim is not met reliably, and the
-CI time stands on the pending list.
+The run took 41.7 minutes on 8 cores, with 300 test items passed and none failed. The
+macro's spec group took 2397 s and its faults 97 s. Every finger of the drawn detector and
+bias is a device of its own in the extracted netlists, so the benches that carry them are
+slower than with the schematics. Measured from each run folder's first to last file, with
+one thread a run and the machine shared by every bench: receive 6264 s (three runs, each
+about 35 minutes), model 5182 s (three runs of about 29 minutes, started 10 minutes in),
+offset 1814 s (30 samples), active 1003 s, step 635 s, powerdown 530 s, flow 452 s,
+kickback 175 s, calibration 59 s, and startup, noise and logic under 35 s each. The CPU
+time of the run was not measured. The model bench's detector runs, now at converged time
+steps, need about twice the CPU time of the earlier runs at ngspice's own step control;
+its fit runs took 18 minutes beside the receive bench, and its last runs, at 2.5 ps, end
+the whole run. The 30-minute aim is not met, and the CI time stands on the pending list.
 
 ## Model
 

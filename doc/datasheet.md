@@ -89,7 +89,7 @@ README's results section.
 | Logic leakage, power-down | VCCD 1.7 to 1.9 V, logic held in reset | | 0.93 to 1.38 nA | 0.90 to 1.33 nA | 3.12 to 4.17 nA | synthesised netlist |
 | Active current, both supplies | calibrated and receiving | 20 uA max | 11.57 uA | | | ext |
 | Bias start-up | within 5% of final current | 10 us max | 1.47 us | 1.62 us | 1.34 us | ext |
-| RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.06 dB | +0.10 dB | +0.02 dB | model |
+| RF level for a 1 mV envelope step, model minus transistors | | within +-1 dB | +0.0007 dB | +0.0013 dB | -0.0005 dB | model |
 | RF level for a 1 mV envelope step, transistors | | | -49.5 dBm | -50.2 dBm | -48.4 dBm | ext |
 | RF_IN amplitude at -40 dBm | | | 60.8 mV | 60.7 mV | 60.9 mV | ext |
 | 8-bit pattern at -45 dBm | slow_cold parameters at 0 C | 0 errors (stretch) | | 0 | | model |

@@ -352,6 +352,11 @@ run that showed it is named where it matters.
     machine a 0.85 us run took about 185 s at 5 ps, 100 s at 10 ps and 365 s at 2.5 ps,
     against 195 to 240 s for a 4.5 us run at trtol 0.3, so a corner needs about 2000 CPU
     seconds of detector runs where it needed about 1050 (runs of cf2b246 at fast_hot).
+  - A clean-clone CI run of 821656f was stopped 30 minutes in. Beside the receive bench the
+    5 ps fit runs took up to 19 minutes, against 20 for one ngspice run, and the bench's
+    30 minutes left no room for its bracket. A run may now take 50 minutes and the bench
+    60. The next clean-clone run, of f1c9232, passed in 41.7 minutes (28.7 and 31.0
+    before), with the model bench about 29 minutes a corner.
 
 - The stock flow timed out in a clean-clone CI run of 2f65a4f. With every block extracted
   the sign-off keeps all eight cores busy, and the flow, started at nice 10, ran past its
