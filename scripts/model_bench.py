@@ -21,12 +21,13 @@ FIT_LEVELS_DBM = [-60.0, -45.0, -40.0]
 DYNAMICS_LEVEL_DBM = -45.0
 SLEW_LEVEL_DBM = -40.0
 # The carrier starts after a short baseline at the operating point. The pulse is a whole
-# number of carrier cycles (651), so that the deck's cancelling copy ends the carrier, and
-# the step is read over its last 0.2 us. Only the levels whose rise and fall the fit uses
-# run on after the carrier.
+# number of carrier cycles, so that the deck's cancelling copy ends the carrier, and the
+# step is read over its last 0.2 us. Only the levels whose rise and fall the fit uses run
+# on after the carrier.
 CARRIER_HZ = 868e6
 TON_US = 0.1
-PULSE_US = 0.75
+PULSE_CYCLES = 651
+PULSE_US = PULSE_CYCLES / CARRIER_HZ * 1e6
 TAIL_US = 0.5
 # The rectified step converges in first order in the time step. Each level runs at a step
 # limit and at twice it, and the step is extrapolated to zero step. The check repeats that
@@ -241,7 +242,8 @@ class Runner:
         time after the carrier in us) for each."""
         decks = []
         for dbm, step_ps, tail_us in runs:
-            values = {"amp": f"{emf_of_dbm(dbm):.6e}", "ton": f"{TON_US}u", "tpulse": f"{PULSE_US}u",
+            values = {"amp": f"{emf_of_dbm(dbm):.6e}", "fcarrier": f"{CARRIER_HZ:.6g}",
+                      "ton": f"{TON_US}u", "tpulse": f"{PULSE_US:.6g}u",
                       "tstop": f"{TON_US + PULSE_US + tail_us:.6g}u", "tstepmax": f"{step_ps:g}p"}
             decks.append(self.deck(f"detector_{-dbm:.3f}dbm_{step_ps:g}ps", DETECTOR_DECK, values))
         required = ["step_mv", "rfin_mv", "rise_us", "fall_us"]
@@ -339,8 +341,6 @@ def main():
 
     noise_run = NoiseRun(folder)
     try:
-        if abs(PULSE_US * 1e-6 * CARRIER_HZ - round(PULSE_US * 1e-6 * CARRIER_HZ)) > 1e-6:
-            raise BenchError("the carrier pulse is not a whole number of cycles")
         # detector law at the fit levels, with the noise runs beside them
         fit_runs, _ = runner.detectors(FIT_LEVELS_DBM, tail_levels=(DYNAMICS_LEVEL_DBM, SLEW_LEVEL_DBM))
         runs = dict(zip(FIT_LEVELS_DBM, fit_runs))

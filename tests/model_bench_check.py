@@ -111,8 +111,6 @@ result(abs(bench.extrapolate(linear_law(5.0), linear_law(10.0)) - 0.7) < 1e-12,
        "extrapolation: 0.7 mV from a step that grows by 0.01 mV a ps")
 result(abs(bench.extrapolate(linear_law(10.0), linear_law(5.0)) - 0.85) < 1e-12,
        "extrapolation: the runs swapped give another step")
-result(abs(bench.PULSE_US * 1e-6 * bench.CARRIER_HZ - round(bench.PULSE_US * 1e-6 * bench.CARRIER_HZ)) < 1e-6,
-       "carrier pulse: a whole number of cycles")
 
 # Convergence figure: known steps, both signs, and a step that is not positive
 check_mv, error_pct = bench.convergence({"step_mv": 1.01, "fine_mv": 1.2}, {"step_mv": 1.1})

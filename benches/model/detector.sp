@@ -1,8 +1,9 @@
 * model bench: detector through the bench match at one level, loaded by the preamplifier
 
-* 50 Ohm source behind the lossless L match, carrier gated by a cancelling copy
-Vcarrier emf 0 sin(0 {amp} 868meg {ton})
-Vcancel emfgated emf sin(0 {-amp} 868meg {ton + tpulse})
+* 50 Ohm source behind the lossless L match, carrier gated by a cancelling copy, which
+* cancels only when the bench's pulse is a whole number of carrier cycles
+Vcarrier emf 0 sin(0 {amp} {fcarrier} {ton})
+Vcancel emfgated emf sin(0 {-amp} {fcarrier} {ton + tpulse})
 Rsource emfgated series 50
 Lmatch series rfin 92n
 Cmatch rfin 0 297f

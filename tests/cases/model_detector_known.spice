@@ -4,7 +4,7 @@
 * expect: rise_us = 0.1 0.003
 * expect: fall_us = 0.2 0.004
 * expect: rfin_mv = 15.9 0.5
-.param amp=3.162m ton=0.1u tpulse=0.75u tstop=1.35u tstepmax=20p
+.param amp=3.162m fcarrier=868meg ton=0.1u tpulse=0.75u tstop=1.35u tstepmax=20p
 .csparam ton={ton} tpulse={tpulse} tstop={tstop} tstepmax={tstepmax}
 .subckt bias VDDA VSS PD PDB VBP VBN VB
 vn VBN VSS 0.5

@@ -1,7 +1,7 @@
 * Stand-in detector with its bias off: the bench must stop without a step
 * bench: model/detector
 * expect: missing step_mv
-.param amp=3.162m ton=0.1u tpulse=0.75u tstop=1.35u tstepmax=20p
+.param amp=3.162m fcarrier=868meg ton=0.1u tpulse=0.75u tstop=1.35u tstepmax=20p
 .csparam ton={ton} tpulse={tpulse} tstop={tstop} tstepmax={tstepmax}
 .subckt bias VDDA VSS PD PDB VBP VBN VB
 vn VBN VSS 0
