@@ -75,15 +75,17 @@ all three corners, outside CI).
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit f1c9232 (HOME
-empty, shared/ beside it), started at 04:18 UTC on 2026-12-27 with nothing else running ("CI
+The figures below come from `bash .ci/run` on a clean clone of commit d8f348f (HOME
+empty, shared/ beside it), started at 05:46 UTC on 2026-12-27 with nothing else running ("CI
 run"). Every analog block was simulated from its extracted layout (capacitance only): the
 detector, bias, both preamplifier stages, trim DAC, sampler, latch and the eleven level
 shifters ("ext"). The model bench's figures are those of its runs on c0ea838, from which the
-committed parameter files were written, and the CI run fitted the same parameters. A
-clean-clone run of 821656f, the same code with the model bench's old time-outs, was
-stopped 30 minutes in, when its model bench could no longer end within them; every suite
-and block configuration that had ended by then had passed.
+committed parameter files were written, and the CI run fitted the same parameters.
+Clean-clone runs of f1c9232 and a21b26c gave the same figures in 41.7 and 41.2 minutes, with
+300 test items passed and none failed (one test of a run-time check that d8f348f replaced
+by construction has gone since). A clean-clone run of 821656f, the same code with the model
+bench's old time-outs, was stopped 30 minutes in, when its model bench could no longer end
+within them; every suite and block configuration that had ended by then had passed.
 "Model" is the real-number model with the parameters that its bench fitted at that corner
 in the same run. Where a row is held at one corner only, the other columns are empty. Rows
 marked "own" are the project's own, not the specification's.
@@ -165,17 +167,17 @@ saturation test on the wrong bit of trim_search by the logic bench. The sampler'
 layout fault is no longer caught: behind the second stage its unmirrored stub moves the
 held difference by only 0.4 mV, inside the hold row, and it is a listed miss.
 
-The run took 41.7 minutes on 8 cores, with 300 test items passed and none failed. The
-macro's spec group took 2397 s and its faults 97 s. Every finger of the drawn detector and
+The run took 40.9 minutes on 8 cores, with 299 test items passed and none failed. The
+macro's spec group took 2383 s and its faults 59 s. Every finger of the drawn detector and
 bias is a device of its own in the extracted netlists, so the benches that carry them are
 slower than with the schematics. Measured from each run folder's first to last file, with
-one thread a run and the machine shared by every bench: receive 6264 s (three runs, each
-about 35 minutes), model 5182 s (three runs of about 29 minutes, started 10 minutes in),
-offset 1814 s (30 samples), active 1003 s, step 635 s, powerdown 530 s, flow 452 s,
-kickback 175 s, calibration 59 s, and startup, noise and logic under 35 s each. The CPU
+one thread a run and the machine shared by every bench: receive 5774 s (three runs, each
+about 32 minutes), model 4770 s (three runs of about 26 minutes, started 13 minutes in),
+offset 2353 s (30 samples), step 952 s, active 919 s, powerdown 444 s, flow 387 s,
+kickback 236 s, calibration 62 s, and startup, noise and logic under 30 s each. The CPU
 time of the run was not measured. The model bench's detector runs, now at converged time
 steps, need about twice the CPU time of the earlier runs at ngspice's own step control;
-its fit runs took 18 minutes beside the receive bench, and its last runs, at 2.5 ps, end
+its fit runs took 16 minutes beside the receive bench, and its last runs, at 2.5 ps, end
 the whole run. The 30-minute aim is not met, and the CI time stands on the pending list.
 
 ## Model
